@@ -1,0 +1,41 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := elbtherm_sensor elbtherm_buffer elbtherm_dac elbtherm_comparator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss ff sf fs
+PYTHON ?= python3
+
+.PHONY: all netlists cosim deps test chain sensor-candidates clean
+
+all: netlists cosim
+
+include rtl/cosim.mk
+
+netlists: $(NETLISTS)
+
+# xschem wants a ~/.xschem folder, and runs that start together need undo in memory
+build/netlist/%.spice: design/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# signoff runs a bench only for its rows, so the figure-only benches run here at every corner
+test: deps all
+	$(PYTHON) -m pytest -q tests
+	for corner in $(CORNERS); do \
+		signoff sim signoff/elbtherm.toml sensor --corner $$corner || exit 1; \
+		signoff sim signoff/elbtherm.toml noise --corner $$corner || exit 1; \
+	done
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+chain: deps all
+	signoff sim signoff/elbtherm.toml chain --corner tt
+
+sensor-candidates: deps
+	$(PYTHON) tools/sensor_candidates.py build/sensor_candidates
+
+clean:
+	rm -rf build

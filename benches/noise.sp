@@ -1,0 +1,35 @@
+elbtherm noise terms sampled onto the array, estimates from .noise
+.include ../design/params.spice
+
+vdd vdd 0 {vdd}
+vsens vsens 0 {vsens}
+vrefp_tap refp_ladder 0 {vrefp_level}
+rrefp_tap refp_ladder vrefp 10k
+vrefn_tap refn_ladder 0 {vrefn_level}
+rrefn_tap refn_ladder vrefn 10k
+ibias ibias 0 100n
+rbias ibias 0 50meg
+
+xsensor vsens 0 vctat elbtherm_sensor
+vprobe vctat vin dc 0 ac 1
+xbuffer vdd 0 ibias vin vbuf elbtherm_buffer
+xdac vdd 0 vbuf vrefp vrefn top vdd vdd 0 0 0 0 0 0 0 0 0 0 elbtherm_dac
+cwire_vctat vctat 0 mcm1f w=0.14 l=60
+cwire_vbuf vbuf 0 mcm2f w=0.14 l=150
+
+* Transient runs are noiseless, so each term is the output noise integrated
+* while the array samples, which stands for what one conversion freezes.
+.control
+set num_threads=1
+
+noise v(vbuf) vprobe dec 20 0.1 1g
+setplot noise2
+let sensor_buffer_noise_uv_est = 1e6 * onoise_total
+setplot noise1
+
+* the array freezes the difference of its bottom and top plates
+noise v(vbuf, top) vprobe dec 20 0.1 1g
+setplot noise4
+let sampled_noise_uv_est = 1e6 * onoise_total
+print sensor_buffer_noise_uv_est sampled_noise_uv_est
+.endc

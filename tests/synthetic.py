@@ -1,0 +1,44 @@
+"""Raw files of a made-up converter with known codes, written in ngspice's binary form."""
+
+import numpy as np
+
+PERIOD = 1 / 120e3
+VDD = 1.8
+
+
+def write_raw(path, traces):
+    names = list(traces)
+    points = len(traces[names[0]])
+    head = ["Title: * synthetic converter", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    head.append("Binary:")
+    data = np.column_stack([np.asarray(traces[name], dtype="<f8") for name in names])
+    with open(path, "wb") as file:
+        file.write(("\n".join(head) + "\n").encode())
+        file.write(data.tobytes())
+
+
+def conversion_record(codes, valid_from=0, step=PERIOD / 40):
+    """Waveforms with one done pulse per code, each one clock long, and valid rising with the pulse valid_from."""
+    time = np.arange(0, PERIOD * (12 * len(codes) + 6), step)
+    done = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    bits = np.zeros((10, time.size))
+    for index, code in enumerate(codes):
+        start = PERIOD * (12 * index + 12.5)
+        pulse = (time >= start) & (time < start + PERIOD)
+        done[pulse] = VDD
+        after = time >= start
+        for bit in range(10):
+            bits[bit, after] = VDD * ((code >> bit) & 1)
+        if index >= valid_from:
+            valid[after] = VDD
+    traces = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(done)": done, "v(valid)": valid}
+    traces |= {f"v(code{bit})": bits[bit] for bit in range(9, -1, -1)}
+    return traces
+
+
+def ramp_code(temp, code_at_0=900, codes_per_c=-10.0):
+    """A converter whose code falls by ten for every degree."""
+    return int(round(code_at_0 + codes_per_c * temp))

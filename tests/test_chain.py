@@ -1,0 +1,109 @@
+import pytest
+
+from elbtherm import chain
+from elbtherm.capture import capture_codes
+from elbtherm.raw import RawFileError, read_raw
+from synthetic import PERIOD, VDD, conversion_record, ramp_code, write_raw
+
+TEMPS = (0, 20, 35, 50, 70)
+
+
+def write_sweep(folder, code_of=ramp_code, extra=None):
+    for temp in TEMPS:
+        write_raw(folder / f"chain_{temp}c.raw", conversion_record([code_of(temp)] * 2))
+    for name, codes in (extra or {}).items():
+        write_raw(folder / name, conversion_record(codes))
+
+
+def test_capture_reads_each_done_pulse(tmp_path):
+    record = conversion_record([5, 1023, 512])
+    bits = [record[f"v(code{bit})"] for bit in range(9, -1, -1)]
+    found = capture_codes(record["time"], record["v(done)"], record["v(valid)"], bits, VDD / 2)
+    assert [capture.code for capture in found] == [5, 1023, 512]
+    assert [capture.time for capture in found] == pytest.approx([PERIOD * (12 * n + 13) for n in range(3)], rel=1e-3)
+
+
+def test_capture_keeps_bit_order():
+    record = conversion_record([1, 512])
+    bits = [record[f"v(code{bit})"] for bit in range(9, -1, -1)]
+    codes = [capture.code for capture in capture_codes(record["time"], record["v(done)"], record["v(valid)"], bits, VDD / 2)]
+    assert codes == [1, 512]
+
+
+def test_known_ramp_gives_exact_figures(tmp_path):
+    write_sweep(tmp_path)
+    found = chain.figures(tmp_path)
+    assert found["code_0c"] == 900 and found["code_70c"] == 200
+    assert found["falling_steps"] == 4
+    assert found["trim_error_c"] == pytest.approx(0.0)
+    assert found["resolution_c"] == pytest.approx(0.1)
+
+
+def test_error_from_one_bent_point(tmp_path):
+    write_sweep(tmp_path, code_of=lambda temp: ramp_code(temp) - (20 if temp == 35 else 0))
+    found = chain.figures(tmp_path)
+    assert found["error_35c_c"] == pytest.approx(2.0)
+    assert found["trim_error_c"] == pytest.approx(2.0)
+
+
+def test_supply_readings_count_against_the_nominal_trim(tmp_path):
+    write_sweep(tmp_path, extra={"chain_35c_low.raw": [ramp_code(35) + 30] * 2, "chain_35c_high.raw": [ramp_code(35) - 5] * 2})
+    found = chain.figures(tmp_path)
+    assert found["error_35c_low_c"] == pytest.approx(-3.0)
+    assert found["error_35c_high_c"] == pytest.approx(0.5)
+    assert found["trim_error_c"] == pytest.approx(3.0)
+
+
+def test_rising_code_is_counted(tmp_path):
+    write_sweep(tmp_path, code_of=lambda temp: 100 + 10 * temp)
+    assert chain.figures(tmp_path)["falling_steps"] == 0
+
+
+def test_codes_that_disagree_fail(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_35c.raw", conversion_record([545, 548]))
+    with pytest.raises(chain.ChainError, match="differ by more than one"):
+        chain.figures(tmp_path)
+
+
+def test_done_without_valid_fails(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_20c.raw", conversion_record([700, 700], valid_from=1))
+    with pytest.raises(chain.ChainError, match="valid"):
+        chain.figures(tmp_path)
+
+
+def test_missing_temperature_fails(tmp_path):
+    write_sweep(tmp_path)
+    (tmp_path / "chain_50c.raw").unlink()
+    with pytest.raises(chain.ChainError, match="50 C"):
+        chain.figures(tmp_path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(RawFileError, match="no such raw file"):
+        read_raw(tmp_path / "chain_0c.raw")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "chain_0c.raw").write_bytes(b"Title: x\n\x00\x07 line noise \xff\xfe" * 40)
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "chain_0c.raw")
+
+
+def test_cut_raw_file_fails(tmp_path):
+    path = tmp_path / "chain_0c.raw"
+    write_raw(path, conversion_record([900, 900]))
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) * 2 // 3])
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_main_fails_on_garbled_file_and_prints_figures_otherwise(tmp_path, capsys):
+    write_sweep(tmp_path)
+    assert chain.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "falling_steps = 4" in printed and "resolution_c = 0.1" in printed
+    (tmp_path / "chain_20c.raw").write_bytes(b"garbage")
+    assert chain.main([str(tmp_path)]) == 1
