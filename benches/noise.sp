@@ -14,8 +14,8 @@ xsensor vsens 0 vctat elbtherm_sensor
 vprobe vctat vin dc 0 ac 1
 xbuffer vdd 0 ibias vin vbuf elbtherm_buffer
 xdac vdd 0 vbuf vrefp vrefn top vdd vdd 0 0 0 0 0 0 0 0 0 0 elbtherm_dac
-cwire_vctat vctat 0 mcm1f w=0.14 l=60
-cwire_vbuf vbuf 0 mcm2f w=0.14 l=150
+xwire_vctat vctat 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xwire_vbuf vbuf 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 
 * Transient runs are noiseless, so each term is the output noise integrated
 * while the array samples, which stands for what one conversion freezes.
@@ -25,11 +25,11 @@ set num_threads=1
 noise v(vbuf) vprobe dec 20 0.1 1g
 setplot noise2
 let sensor_buffer_noise_uv_est = 1e6 * onoise_total
-setplot noise1
+print sensor_buffer_noise_uv_est
 
 * the array freezes the difference of its bottom and top plates
 noise v(vbuf, top) vprobe dec 20 0.1 1g
 setplot noise4
 let sampled_noise_uv_est = 1e6 * onoise_total
-print sensor_buffer_noise_uv_est sampled_noise_uv_est
+print sampled_noise_uv_est
 .endc

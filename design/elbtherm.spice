@@ -6,26 +6,27 @@ xbuffer VDD VSS IBIAS vctat vbuf elbtherm_buffer
 xdac VDD VSS vbuf VREFP VREFN top sample_d sample_top_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d elbtherm_dac
 xcomparator VDD VSS VREFN top cmp_clk_d cmp_out elbtherm_comparator
 
-* estimated wire loads
-cwire_vctat vctat VSS mcm1f w=0.14 l=60
-cwire_vbuf vbuf VSS mcm2f w=0.14 l=150
-cwire_refn VREFN VSS mcm2f w=0.14 l=300
-cwire_refp VREFP VSS mcm2f w=0.14 l=300
+* estimated wire loads, about 9 fF each
+xwire_vctat vctat VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xwire_vbuf vbuf VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xwire_refn VREFN VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xwire_refp VREFP VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 
 * logic inputs
 xin_clk CLK VSS VSS VDD VDD clk_in sky130_fd_sc_hd__buf_1
 xin_start START VSS VSS VDD VDD start_in sky130_fd_sc_hd__buf_1
 xin_rst RST_N VSS VSS VDD VDD rst_in sky130_fd_sc_hd__buf_1
 xin_cmp cmp_out VSS VSS VDD VDD cmp_in sky130_fd_sc_hd__buf_1
-abridge_in [clk_in rst_in start_in cmp_in] [clk rst_n start cmp] logic_in
+abridge_in [clk_in rst_in start_in cmp_in] [clk_l rst_l start_l cmp_l] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * SAR logic, Verilator model of rtl/sar_ctrl.sv
-asar [cmp start rst_n clk] [sample sample_top cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done valid] sar_ctrl
+* Digital nodes end in _l, because SPICE names ignore case and clk would be the port CLK.
+asar [cmp_l start_l rst_l clk_l] [sample_l sample_top_l cmp_clk_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l c9_l c8_l c7_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l done_l valid_l] sar_ctrl
 .model sar_ctrl d_cosim delay=2n simulation="$ROOT/build/cosim/sar_cosim.so"
 
 * logic outputs through kit buffers
-abridge_out [sample sample_top cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done valid] [sample_a sample_top_a cmp_clk_a d9_a d8_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a c9_a c8_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a] logic_out
+abridge_out [sample_l sample_top_l cmp_clk_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l c9_l c8_l c7_l c6_l c5_l c4_l c3_l c2_l c1_l c0_l done_l valid_l] [sample_a sample_top_a cmp_clk_a d9_a d8_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a c9_a c8_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xout_sample sample_a VSS VSS VDD VDD sample_d sky130_fd_sc_hd__buf_2
 xout_sample_top sample_top_a VSS VSS VDD VDD sample_top_d sky130_fd_sc_hd__buf_2

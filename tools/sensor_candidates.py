@@ -49,10 +49,11 @@ def write_deck(folder, corner, table):
         lines.append(device(f"p{index}", f"m{index}", f"s{index}", pmos, p_length, p_fingers))
         lines.append(device(f"n{index}", f"m{index}", "0", nmos, n_length, n_fingers))
     vectors = " ".join(f"v(m{index})" for index in range(len(table))) + " " + " ".join(f"i(vs{index})" for index in range(len(table)))
-    lines += [".control", "foreach temperature 0 70", "  option temp=$temperature", "  op", "end",
+    lines += [".control", "foreach temperature 0 35 70", "  option temp=$temperature", "  op", "end",
               "set wr_vecnames", "set wr_singlescale", "option numdgt=7",
               f"wrdata cold.txt {' '.join(f'op1.v(m{i}) op1.i(vs{i})' for i in range(len(table)))}",
-              f"wrdata hot.txt {' '.join(f'op2.v(m{i}) op2.i(vs{i})' for i in range(len(table)))}",
+              f"wrdata middle.txt {' '.join(f'op2.v(m{i}) op2.i(vs{i})' for i in range(len(table)))}",
+              f"wrdata hot.txt {' '.join(f'op3.v(m{i}) op3.i(vs{i})' for i in range(len(table)))}",
               ".endc", ".end"]
     (folder / "sensor.sp").write_text("\n".join(lines) + "\n")
 
@@ -87,8 +88,9 @@ def main(argv):
     level, current = {}, {}
     for corner in CORNERS:
         cold, cold_current = read(root / corner, "cold.txt", len(table))
+        middle, _ = read(root / corner, "middle.txt", len(table))
         hot, hot_current = read(root / corner, "hot.txt", len(table))
-        level[corner], current[corner] = (cold, hot), (cold_current, hot_current)
+        level[corner], current[corner] = (cold, hot, middle), (cold_current, hot_current)
 
     rows = []
     for index, (nmos, pmos, n_length, p_length, n_fingers, p_fingers) in enumerate(table):
@@ -96,12 +98,14 @@ def main(argv):
         lowest = min(min(level[corner][0][index], level[corner][1][index]) for corner in CORNERS)
         least = 1e9 * min(current["ss"][0][index], current["sf"][0][index])
         most = 1e9 * max(current["ff"][1][index], current["fs"][1][index])
-        rows.append((max(slopes.values()), slopes["tt"], lowest, least, most, nmos, n_length, n_fingers, pmos, p_length, p_fingers))
+        cold, hot, middle = (level["tt"][n][index] for n in range(3))
+        bow = 70 * (middle - cold) / (hot - cold) - 35
+        rows.append((max(slopes.values()), slopes["tt"], lowest, least, most, bow, nmos, n_length, n_fingers, pmos, p_length, p_fingers))
     rows.sort()
-    print("| lower device | L um | fingers | upper device | L um | fingers | tt mV/C | worst mV/C | lowest vctat V | least nA (ss, sf, 0 C) | most nA (ff, fs, 70 C) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
-    for worst, typical, lowest, least, most, nmos, n_length, n_fingers, pmos, p_length, p_fingers in rows:
-        print(f"| {nmos} | {n_length:g} | {n_fingers} | {pmos} | {p_length:g} | {p_fingers} | {typical:.3f} | {worst:.3f} | {lowest:.3f} | {least:.2f} | {most:.1f} |")
+    print("| lower device | L um | fingers | upper device | L um | fingers | tt mV/C | worst mV/C | lowest vctat V | least nA (ss, sf, 0 C) | most nA (ff, fs, 70 C) | tt bow at 35 C (C) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for worst, typical, lowest, least, most, bow, nmos, n_length, n_fingers, pmos, p_length, p_fingers in rows:
+        print(f"| {nmos} | {n_length:g} | {n_fingers} | {pmos} | {p_length:g} | {p_fingers} | {typical:.3f} | {worst:.3f} | {lowest:.3f} | {least:.2f} | {most:.1f} | {bow:.2f} |")
     return 0
 
 

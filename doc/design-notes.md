@@ -1,0 +1,23 @@
+# Design notes
+
+Failures met while building the monitor, with their cause and fix.
+
+## Equal-length core rises with temperature
+
+A diode-connected PMOS on a diode-connected NMOS of equal length rose with temperature at every corner for all 72 pairs of flavour, length (1 to 8 um) and finger ratio (8:1 to 1:4) in the bare-core sweep (`make sensor-candidates`). The PMOS threshold falls faster with temperature than the NMOS one, and the log term of a finger ratio is too weak to turn the slope. The core now uses a short wide nfet_01v8 (0.25 um, 48 fingers) under a long pfet_01v8_lvt (20 um, one finger), which falls by 0.59 mV/C at tt and 0.43 mV/C at sf. The sweep and the choice are in the sensor note.
+
+## Bow of the chosen core
+
+The chosen core is not straight. At tt its midpoint lies 2.3 mV above the line through its 0 and 70 C levels at 35 C, so a two-point trim reads 3.9 C low there (`signoff sim signoff/elbtherm.toml window --corner tt --samples 0`, schematic: vbuf 0.35318 V at 0 C, 0.33493 V at 35 C, 0.31211 V at 70 C). The upper device runs in strong inversion, so the core current rises about sixfold from 0 to 70 C, and the gate voltage of the weak-inversion lower device follows the logarithm of that current. Every falling candidate in the sweep that keeps vctat above 0.25 V bows by 3.7 to 4.1 C. No fix is in place yet. The rows of trimmed error stand in signoff/pending with their figures.
+
+## Metal capacitor models of the kit do not load
+
+The wire loads were first written with the kit's metal capacitor models (mcm1f, mcm2f). In the combined model library that signoff loads, these models refer to parameters (cm1f, cm1fsw and so on) that no file of that library defines, so ngspice stopped with "Undefined parameter [cm1f]". The estimated wire loads are now kit vpp capacitors (sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield, about 9 fF) on vctat, vbuf and both taps. They do not follow the cap corner.
+
+## Digital node names that equal port names
+
+The first chain run never converted. Inside the top level the logic's digital nodes were named clk, start, rst_n, done and valid, which SPICE, ignoring case, took to be the ports CLK, START, RST_N, DONE and VALID. The bridges then drove the pins. Every digital node inside the top level now ends in _l.
+
+## Sweep settings that differed from signoff's
+
+The first candidate sweep ran ngspice without `ngbehavior=hsa`, which signoff sets, and gave the chosen core a slope of -0.606 mV/C at tt where signoff's own run gives -0.587 mV/C. The sweep tool now writes signoff's start-up settings next to its decks.
