@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 PYTHON ?= python3
 
-.PHONY: all netlists cosim deps test chain sensor-candidates clean
+.PHONY: all netlists cosim deps test chain sensor-candidates plots clean
 
 all: netlists cosim
 
@@ -36,6 +36,9 @@ chain: deps all
 
 sensor-candidates: deps
 	$(PYTHON) tools/sensor_candidates.py build/sensor_candidates
+
+plots: deps netlists
+	$(PYTHON) tools/plot_sensor.py build/plot_sensor
 
 clean:
 	rm -rf build

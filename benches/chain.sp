@@ -13,11 +13,13 @@ ibias ibias 0 100n
 rbias ibias 0 50meg
 
 * clock, start and reset through kit inverters
-* The reset falls a quarter cycle into B9 of the first conversion and lasts one cycle.
+* Start and the reset release pass two flops each, so the first conversion starts at
+* 3 clock periods. The reset falls a quarter cycle into its B9 and lasts one cycle,
+* and the two conversions after it end at 21 and 33 periods.
 vclk clk_source 0 pulse(0 {vdd} {clock_period/2} 5n 5n {clock_period/2-5n} {clock_period})
 vstart start_source 0 pwl(0 {vdd} {clock_period/4} {vdd} {clock_period/4+5n} 0)
-vrst rst_source 0 pwl(0 {vdd} {1.25*clock_period} {vdd} {1.25*clock_period+5n} 0
-+ {6.25*clock_period} 0 {6.25*clock_period+5n} {vdd} {7.25*clock_period} {vdd} {7.25*clock_period+5n} 0)
+vrst rst_source 0 pwl(0 {vdd} {0.25*clock_period} {vdd} {0.25*clock_period+5n} 0
++ {5.25*clock_period} 0 {5.25*clock_period+5n} {vdd} {6.25*clock_period} {vdd} {6.25*clock_period+5n} 0)
 xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
@@ -44,7 +46,7 @@ save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code
 
 foreach temperature 0 20 35 50 70
   option temp=$temperature
-  tran 20n 300u
+  tran 200n 287.5u
   write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
   destroy all
 end
@@ -53,13 +55,13 @@ end
 alterparam vdd=1.62
 reset
 option temp=35
-tran 20n 300u
+tran 200n 287.5u
 write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 destroy all
 
 alterparam vdd=1.98
 reset
 option temp=35
-tran 20n 300u
+tran 200n 287.5u
 write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -36,7 +36,7 @@ cload_valid valid 0 10f
 .control
 set num_threads=1
 save v(vdd) v(vsens) v(vrefp) v(vrefn) i(vdd) i(vsens) i(vrefp_tap) i(vrefn_tap)
-tran 20n 240u
+tran 200n 240u
 let sensor_power = -v(vsens) * i(vsens)
 let supply_w = -v(vdd) * i(vdd) + sensor_power - v(vrefp) * i(vrefp_tap) - v(vrefn) * i(vrefn_tap)
 meas tran analog_w avg supply_w from=133.333u to=233.333u

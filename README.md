@@ -1,0 +1,82 @@
+# elbtherm
+
+elbtherm is a die-temperature monitor IP for the sky130 analog island of a battery-charger power-management chip. It feeds the charger's thermal policy from 0 to 70 C. A two-transistor CTAT core turns temperature into a voltage, a unity buffer copies it onto a 10-bit binary capacitor DAC, and a StrongARM comparator under SAR logic converts it at 10 kS/s. The code falls as temperature rises and is read after a two-point trim at 0 and 70 C.
+
+```
+ VSENS ─┬────────────┐             VDD domain
+        │ pfet_01v8_lvt │   buffer           DAC, bottom-plate sampling          comparator
+        │ nfet_01v8  ├─vctat─►(+) 5T OTA ─vbuf─► 1024 Cu on vbuf|VREFP|VREFN ─top─►(−) StrongARM ─cmp─┐
+        │ 4.2 pF     │        (−)◄──┘  1 pF                          VREFN ────►(+) + SR latch      │
+ VSS ───┴────────────┘         IBIAS mirror          ▲ sample, sample_top, dac[9:0]   ▲ cmp_clk     │
+                                                     └─────── SAR logic (rtl/sar_ctrl.sv) ◄──────────┘
+                                        CLK, START, RST_N ─►           ─► CODE[9:0], DONE, VALID
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. `signoff run signoff/elbtherm.toml` is the whole sign-off; `signoff sim signoff/elbtherm.toml BENCH --corner C` runs one bench.
+
+RESULTS_TABLE
+
+The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machines (`signoff help`). It runs the benches of signoff/elbtherm.toml at the five corners of the locked limits (signoff/elbtherm.limits.toml, a copy of the specification's rows) and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Commands
+
+On a fresh machine with the EDA tools of the build image, both commands install the Python packages and build the netlists and the logic model first.
+
+| Command | What it does |
+|---|---|
+| `make chain` | runs the whole chain at tt over 0, 20, 35, 50 and 70 C and prints the codes and the trimmed error |
+| `make test` | runs pytest, the sensor and noise benches at every corner, and `signoff run` on each configuration in signoff/ |
+
+`.ci/run` installs what it uses and calls `make test`. `make sensor-candidates` repeats the bare-core sweep that chose the sensor devices.
+
+## Interface
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | buffer, comparator, switch drivers and logic |
+| VSENS | supply | 0.9 V | reference tap that powers the sensor core alone |
+| VREFP, VREFN | input | 0.445 V and 0.227 V | top and bottom of the conversion window, taps of at most 10 kOhm |
+| IBIAS | input | 100 nA drawn out of the pin | bias of the buffer, from a PMOS diode at about VDD - 0.6 V |
+| CLK | input | 120 kHz | bit clock |
+| START | input | VDD logic | conversions repeat while START is high |
+| RST_N | input | VDD logic | asynchronous reset, released through a two-flop synchroniser |
+| CODE[9:0] | output | VDD logic | result, floor(1024 (vbuf - VREFN)/(VREFP - VREFN)), updated with DONE |
+| DONE | output | VDD logic | high for one CLK cycle when CODE is new |
+| VALID | output | VDD logic | set by the first DONE after reset, cleared by reset |
+
+START passes two flops before the state machine sees it, so the first conversion starts on the third rising CLK edge after START rises (the second, if START rose well ahead of an edge). The reset is asserted at once and released two CLK edges after RST_N rises. RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them drops out, because the sensor needs that long to settle and a conversion before that would set VALID on a false reading.
+
+## Conversion
+
+A conversion is 12 CLK cycles (100 us). In S1 and S2 every bottom plate is on vbuf and the top plate on VREFN. On the rising edge that ends S2 the DAC's drivers open the top plate, then release the bottom plates, then close the reference switches, each a few ns apart. In B9 to B0 the trial bit goes to VREFP with the bits already decided, cmp_clk is high in the second half of the cycle, and the bit is kept on the next rising edge when the top plate lies below VREFN. On the edge after B0 CODE and DONE update, VALID is set, and the next conversion starts if START is high. In idle and in reset the array tracks vbuf.
+
+## Blocks
+
+| Block | Source | Content |
+|---|---|---|
+| Sensor | design/elbtherm_sensor.sch | pfet_01v8_lvt 4/20 diode on an nfet_01v8 192/0.25 diode (48 fingers), 4.2 pF MIM filter |
+| Buffer | design/elbtherm_buffer.sch | PMOS-input 5T OTA as a follower, self-cascode NMOS mirror, 1:5 tail mirror from IBIAS, 1 pF MIM load |
+| DAC | design/elbtherm_dac.sch | 10-bit binary array of 6.1 fF MIM units plus a termination unit, NMOS switches, break-before-make drivers from kit cells |
+| Comparator | design/elbtherm_comparator.sch | PMOS-input StrongARM with a self-timed tail and an SR latch on OUT |
+| SAR logic | rtl/sar_ctrl.sv | sequencer, synchronisers, floor code, DONE and VALID; run in ngspice through d_cosim with Verilator (rtl/sar_cosim.v) |
+| Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads |
+
+The Makefile netlists each schematic with xschem into build/netlist/ and builds the logic model with ngspice's vlnggen into build/cosim/. Window taps and the clock period are in design/params.spice, which every bench includes.
+
+## Measurement
+
+The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`). Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
+
+## Documents
+
+- doc/sensor.md: choice of the sensor devices from the bare-core sweep
+- doc/design_review.rst: findings of the plan's reviews and what covers each
+- doc/design-notes.md: design failures met, with cause and fix
+
+The specification cited throughout is the elbtherm specification, and the plan is the elbtherm architecture.
