@@ -40,6 +40,10 @@ cload_code0 code0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
 
+* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time;
+* the logic model's outputs pass kit buffers, so the usual value is kept.
+.options xtrtol=7
+
 .control
 set num_threads=1
 save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
@@ -48,7 +52,6 @@ foreach temperature 0 20 35 50 70
   option temp=$temperature
   tran 200n 287.5u
   write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-  destroy all
 end
 
 * read 35 C on both ends of the supply range against the trim taken on the corner's own supply
@@ -57,7 +60,6 @@ reset
 option temp=35
 tran 200n 287.5u
 write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-destroy all
 
 alterparam vdd=1.98
 reset

@@ -33,6 +33,10 @@ cload_done done 0 10f
 cload_valid valid 0 10f
 
 * The second conversion runs from 16 to 28 clock periods, with the first one before it.
+* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time;
+* the logic model's outputs pass kit buffers, so the usual value is kept.
+.options xtrtol=7
+
 .control
 set num_threads=1
 save v(vdd) v(vsens) v(vrefp) v(vrefn) i(vdd) i(vsens) i(vrefp_tap) i(vrefn_tap)

@@ -16,7 +16,22 @@ elbtherm is a die-temperature monitor IP for the sky130 analog island of a batte
 
 Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. `signoff run signoff/elbtherm.toml` is the whole sign-off; `signoff sim signoff/elbtherm.toml BENCH --corner C` runs one bench.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| converts_typical, converts | code falls over 4 steps | first codes after reset fall at every corner (tt: 594, 547, 509, 450, 406 from 0 to 70 C), but back-to-back codes at one temperature differ by up to 66, so the post stops and the rows are open | schematic | `signoff run`, chain bench |
+| trim_error_typical, trim_error | 1.5 C at tt, 3.0 C | not measured, see above; the first codes alone give -3.4 C at 35 C at tt | schematic | chain bench |
+| resolution | 0.5 C per code | not measured; first codes give 0.37 C per code at tt, the window gives 0.49 C per code at sf | schematic | chain bench |
+| output_sigma | 4 mV | 1.19 mV | schematic | spread bench, 40 seeds at tt |
+| trim_error_mismatch | 1.5 C, 3 sigma | -3.96 C, set by the bow of the core | schematic | spread bench, 40 seeds at tt |
+| window_top, window_bottom | 10 %, 3 sigma | 10.6 % (fs), 10.2 % (sf) | schematic | window bench, 40 seeds at every corner |
+| buffer_stability | 60 deg | 70.2 deg (ff, 0 C) | schematic | loop bench, 0 and 70 C |
+| startup | 2000 us | 162 us (ss, 0 C) | schematic | startup bench, both supply orders |
+| power | 3 uW | analog share 1.85 uW at tt, 25 C; the logic share is not measured yet | schematic | power bench |
+| model_agreement, logic rows | | not built yet | | |
+
+The sensor alone falls by 0.59 mV/C at tt and 0.43 mV/C at sf (sensor bench, schematic). The noise sampled onto the array by sensor, buffer and top-plate switch is estimated at 63 uV rms at tt by `.noise` (noise bench, schematic). The bare core is shown below over temperature at the five corners (`make plots`, schematic).
+
+![vctat of the sensor](doc/sensor_vctat.png)
 
 The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
 

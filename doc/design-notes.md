@@ -21,3 +21,15 @@ The first chain run never converted. Inside the top level the logic's digital no
 ## Sweep settings that differed from signoff's
 
 The first candidate sweep ran ngspice without `ngbehavior=hsa`, which signoff sets, and gave the chosen core a slope of -0.606 mV/C at tt where signoff's own run gives -0.587 mV/C. The sweep tool now writes signoff's start-up settings next to its decks.
+
+## Logic model silent after the first transient
+
+In the chain deck every transient after the first showed no conversion at all: DONE, VALID and CODE stayed at 0. The deck freed its vectors with `destroy all` between temperatures, and after that ngspice no longer evaluated the d_cosim instance in the next transient (the same happens in tests/cases/sar_cosim_smoke.sp with a second run after `destroy all`). The deck now keeps its vectors, which are few because it saves only the outputs.
+
+## Run time of the chain
+
+With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1, which doubled the number of time points of the chain (1616 against 743 in the first 60 us at tt). The chain and power decks set `.options xtrtol=7`. The comparator's decisions are taken by transistors behind kit buffers, so the digital bridges need no tighter truncation control.
+
+## Comparator decisions that do not repeat
+
+In the whole chain (`signoff run signoff/elbtherm.toml`, schematic) the two conversions that follow the reset inside B9 gave different codes at one temperature at every corner, for example 547 and 544 at tt and 20 C and 475 and 541 at ff and 50 C, so the chain post stops. A run at tt and 35 C that saved the analog nodes shows vbuf at 0.33493 V and the top plate at VREFN at the end of each sampling phase, the same to the last digit for both conversions. The difference therefore arises during the bit cycles, in the comparator or its kick-back onto the floating top plate, and not in sampling. The first version of the comparator kicked the top plate by 6.7 mV at 1.62 V and 8.9 mV at 1.98 V. The cell has been reworked once for balanced kick-back, and the repeatability is still open.
