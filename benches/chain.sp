@@ -40,8 +40,9 @@ cload_code0 code0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
 
-* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time;
-* the logic model's outputs pass kit buffers, so the usual value is kept.
+* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time.
+* The usual value is kept here for run time, although with the 200 ns step it is too
+* coarse for the comparator's latch (see the design notes).
 .options xtrtol=7
 
 .control

@@ -33,8 +33,9 @@ cload_done done 0 10f
 cload_valid valid 0 10f
 
 * The second conversion runs from 16 to 28 clock periods, with the first one before it.
-* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time;
-* the logic model's outputs pass kit buffers, so the usual value is kept.
+* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time.
+* The usual value is kept here for run time, although with the 200 ns step it is too
+* coarse for the comparator's latch (see the design notes).
 .options xtrtol=7
 
 .control

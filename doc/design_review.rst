@@ -50,7 +50,7 @@ The plan was reviewed twice against the specification by readers who had no part
    * - 8
      - Trim and readings shared one VDD, so an offset of the comparator that moves with the supply was never seen.
      - serious
-     - The chain reads 35 C again at 1.62 V and 1.98 V against the trim taken on the corner's own supply, and those errors count in ``trim_error_c``.
+     - The chain reads 35 C again at 1.62 V and 1.98 V against the trim taken on the corner's own supply, and those errors count in ``trim_error_c``. The case held (6.7 mV of kick-back at 1.62 V, 8.9 mV at 1.98 V), so the comparator's reference input now holds a sampled copy of the top plate. That departs from the plan and has not been reviewed.
      - ``chain`` bench, figures ``error_35c_low_c`` and ``error_35c_high_c``
    * - 9
      - A conversion started before the sensor has settled sets VALID on a reading far off the temperature.

@@ -18,7 +18,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| converts_typical, converts | code falls over 4 steps | first codes after reset fall at every corner (tt: 594, 547, 509, 450, 406 from 0 to 70 C), but back-to-back codes at one temperature differ by up to 66, so the post stops and the rows are open | schematic | `signoff run`, chain bench |
+| converts_typical, converts | code falls over 4 steps | first codes after reset fall at every corner (tt: 594, 547, 509, 450, 406 from 0 to 70 C), but back-to-back codes at one temperature differ by up to 66, so the post stops and the rows are open; the deck's 200 ns step is too coarse for the latch (see the design notes) | schematic | `signoff run`, chain bench |
 | trim_error_typical, trim_error | 1.5 C at tt, 3.0 C | not measured, see above; the first codes alone give -3.4 C at 35 C at tt | schematic | chain bench |
 | resolution | 0.5 C per code | not measured; first codes give 0.37 C per code at tt, the window gives 0.49 C per code at sf | schematic | chain bench |
 | output_sigma | 4 mV | 1.19 mV | schematic | spread bench, 40 seeds at tt |
@@ -78,7 +78,7 @@ A conversion is 12 CLK cycles (100 us). In S1 and S2 every bottom plate is on vb
 | Sensor | design/elbtherm_sensor.sch | pfet_01v8_lvt 4/20 diode on an nfet_01v8 192/0.25 diode (48 fingers), 4.2 pF MIM filter |
 | Buffer | design/elbtherm_buffer.sch | PMOS-input 5T OTA as a follower, self-cascode NMOS mirror, 1:5 tail mirror from IBIAS, 1 pF MIM load |
 | DAC | design/elbtherm_dac.sch | 10-bit binary array of 6.1 fF MIM units plus a termination unit, NMOS switches, break-before-make drivers from kit cells |
-| Comparator | design/elbtherm_comparator.sch | PMOS-input StrongARM with a self-timed tail and an SR latch on OUT |
+| Comparator | design/elbtherm_comparator.sch | PMOS-input StrongARM whose reference input holds a sampled copy of the top plate, tail reset while CLK is low, self-timed tail cut and a NAND latch on OUT |
 | SAR logic | rtl/sar_ctrl.sv | sequencer, synchronisers, floor code, DONE and VALID; run in ngspice through d_cosim with Verilator (rtl/sar_cosim.v) |
 | Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads |
 

@@ -28,8 +28,8 @@ In the chain deck every transient after the first showed no conversion at all: D
 
 ## Run time of the chain
 
-With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1, which doubled the number of time points of the chain (1616 against 743 in the first 60 us at tt). The chain and power decks set `.options xtrtol=7`. The comparator's decisions are taken by transistors behind kit buffers, so the digital bridges need no tighter truncation control.
+With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1, which doubled the number of time points of the chain (1616 against 743 in the first 60 us at tt). The chain and power decks set `.options xtrtol=7` and run with a 200 ns step so that the chain fits its run time. Block runs of the comparator later showed that these settings are too coarse for a latch that regenerates in about 1 ns: with 200 ns steps its decisions up to about 1 mV come out inverted, and xtrtol=7 makes this worse. A 20 ns maximum step with trtol left at 1 decided correctly to about 0.1 mV, but took about 6.5 minutes for one 287 us transient, so the seven transients of one corner would not fit. The chain figures below therefore do not yet measure the comparator, and the bench's step control and run time remain open.
 
 ## Comparator decisions that do not repeat
 
-In the whole chain (`signoff run signoff/elbtherm.toml`, schematic) the two conversions that follow the reset inside B9 gave different codes at one temperature at every corner, for example 547 and 544 at tt and 20 C and 475 and 541 at ff and 50 C, so the chain post stops. A run at tt and 35 C that saved the analog nodes shows vbuf at 0.33493 V and the top plate at VREFN at the end of each sampling phase, the same to the last digit for both conversions. The difference therefore arises during the bit cycles, in the comparator or its kick-back onto the floating top plate, and not in sampling. The first version of the comparator kicked the top plate by 6.7 mV at 1.62 V and 8.9 mV at 1.98 V. The cell has been reworked once for balanced kick-back, and the repeatability is still open.
+In the whole chain (`signoff run signoff/elbtherm.toml`, schematic) the two conversions that follow the reset inside B9 gave different codes at one temperature at every corner, for example 547 and 544 at tt and 20 C and 475 and 541 at ff and 50 C, so the chain post stops. A run at tt and 35 C that saved the analog nodes shows vbuf at 0.33493 V and the top plate at VREFN at the end of each sampling phase, the same to the last digit for both conversions. The difference therefore arises during the bit cycles and not in sampling. Two causes were found. The first version of the comparator kicked the floating top plate by 6.7 mV at 1.62 V and 8.9 mV at 1.98 V while the tap recovered in nanoseconds, its tail was never reset, so each decision remembered the one before, and its weak SR latch could rest at 1.6 V. The cell now holds its reference input on a sampled copy of the top plate (1025 units and the same wire load and switch), resets its tail while CLK is low and drives OUT from kit NAND gates. In block runs with a 2 ns step it decides to about 3 uV, with an offset change under 6 uV from 1.62 to 1.98 V. The second cause is the chain deck's time step, described above. With a 20 ns step the chain gave 506 and 506 at tt and 35 C on 1.62, 1.8 and 1.98 V. The copied reference costs a second 6.3 pF array, about 13% more energy per decision and 25.7 uV of kT/C noise, and it departs from the plan, which had rejected a sampled reference for that noise.
