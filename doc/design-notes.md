@@ -33,3 +33,15 @@ With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1, which doubl
 ## Comparator decisions that do not repeat
 
 In the whole chain (`signoff run signoff/elbtherm.toml`, schematic) the two conversions that follow the reset inside B9 gave different codes at one temperature at every corner, for example 547 and 544 at tt and 20 C and 475 and 541 at ff and 50 C, so the chain post stops. A run at tt and 35 C that saved the analog nodes shows vbuf at 0.33493 V and the top plate at VREFN at the end of each sampling phase, the same to the last digit for both conversions. The difference therefore arises during the bit cycles and not in sampling. Two causes were found. The first version of the comparator kicked the floating top plate by 6.7 mV at 1.62 V and 8.9 mV at 1.98 V while the tap recovered in nanoseconds, its tail was never reset, so each decision remembered the one before, and its weak SR latch could rest at 1.6 V. The cell now holds its reference input on a sampled copy of the top plate (1025 units and the same wire load and switch), resets its tail while CLK is low and drives OUT from kit NAND gates. In block runs with a 2 ns step it decides to about 3 uV, with an offset change under 6 uV from 1.62 to 1.98 V. The second cause is the chain deck's time step, described above. With a 20 ns step the chain gave 506 and 506 at tt and 35 C on 1.62, 1.8 and 1.98 V. The copied reference costs a second 6.3 pF array, about 13% more energy per decision and 25.7 uV of kT/C noise, and it departs from the plan, which had rejected a sampled reference for that noise.
+
+## Buffer gain with a plain mirror
+
+With a plain NMOS mirror the follower's open-loop gain stopped near 41 dB at VOUT = 0.25 V, whatever the mirror length (L = 8 um and 16 um gave the same), because a single device keeps about 20 nS of output conductance there in these models. The mirror is now a self-cascode (nfet_01v8_lvt 12/2 over nfet_01v8 12/12), which gives 47.1 to 48.8 dB over the corners in the block runs and 50 dB loop gain at tt in the loop bench.
+
+## Kit delay cell that fails at ss
+
+The DAC's break-before-make chains were first tried with sky130_fd_sc_hd__dlygate4sd3_1, whose pfet_01v8_hvt stops ngspice with a model-parameter check at ss (0 and 70 C) and voids the run. The chains use clkdlybuf4s50_1, which runs at every corner.
+
+## MIM unit below the layout generator's minimum
+
+The DAC unit is 1.6 um by 1.6 um, which the drawing rules allow (1 um), but Magic's MIM generator stops at 2 um. The array and the comparator's copy of it will have to be drawn by hand or the unit raised to 2 um (9.2 fF, a 9.5 pF array), which changes settling, noise and power. This is open until the layout is drawn.
