@@ -36,39 +36,12 @@ C {sky130_stdcells/clkdlybuf4s50_1.sym} 120 -1540 0 0 {name=xsample_delay1 VGND=
 C {devices/lab_pin.sym} 160 -1540 0 1 {name=l28 sig_type=std_logic lab=sample_delay2}
 N 160 -1540 300 -1540 {lab=sample_delay2}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 340 -1540 0 0 {name=xsample_delay2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 380 -1540 0 1 {name=l31 sig_type=std_logic lab=sample_delay3}
-N 380 -1540 520 -1540 {lab=sample_delay3}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 560 -1540 0 0 {name=xsample_delay3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 600 -1540 0 1 {name=l34 sig_type=std_logic lab=sample_delay4}
-N 600 -1540 740 -1540 {lab=sample_delay4}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 780 -1540 0 0 {name=xsample_delay4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 820 -1540 0 1 {name=l37 sig_type=std_logic lab=sample_delay5}
-N 820 -1540 960 -1540 {lab=sample_delay5}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 -1540 0 0 {name=xsample_delay5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1040 -1540 0 1 {name=l40 sig_type=std_logic lab=sample_delay6}
-N 1040 -1540 1180 -1540 {lab=sample_delay6}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1220 -1540 0 0 {name=xsample_delay6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1260 -1540 0 1 {name=l43 sig_type=std_logic lab=sample_delay7}
-N 1260 -1540 1400 -1540 {lab=sample_delay7}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1440 -1540 0 0 {name=xsample_delay7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1480 -1540 0 1 {name=l46 sig_type=std_logic lab=sample_delay8}
-N 1480 -1540 1620 -1540 {lab=sample_delay8}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1660 -1540 0 0 {name=xsample_delay8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1700 -1540 0 1 {name=l49 sig_type=std_logic lab=sample_delay9}
-N 1700 -1540 1840 -1540 {lab=sample_delay9}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1880 -1540 0 0 {name=xsample_delay9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1920 -1540 0 1 {name=l52 sig_type=std_logic lab=sample_delay10}
-N 1920 -1540 2060 -1540 {lab=sample_delay10}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2100 -1540 0 0 {name=xsample_delay10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2140 -1540 0 1 {name=l55 sig_type=std_logic lab=sample_delay11}
-N 2140 -1540 2280 -1540 {lab=sample_delay11}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2320 -1540 0 0 {name=xsample_delay11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2360 -1540 0 1 {name=l58 sig_type=std_logic lab=sample_late}
+C {devices/lab_pin.sym} 380 -1540 0 1 {name=l31 sig_type=std_logic lab=sample_late}
 C {sky130_stdcells/buf_2.sym} 2680 -1540 0 0 {name=xsample_drive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2640 -1540 0 0 {name=l60 sig_type=std_logic lab=sample_late}
 C {devices/lab_pin.sym} 2720 -1540 0 1 {name=l61 sig_type=std_logic lab=sample_on}
 T {buf_2: 34 um of vin switch gates} 2900 -1550 0 0 0.3 0.3 {}
-T {12 delay cells: the vin switches open one bbm step (3.0 ns at ff, 3.9 ns at tt) after the top switch} -140 -1430 0 0 0.3 0.3 {}
+T {3 delay cells: the vin switches open 0.8 ns (ff) to 1.7 ns (ss) after the top switch, and the references close 1.0 to 2.5 ns later} -140 -1430 0 0 0.3 0.3 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} -100 -1280 0 0 {name=xhold_delay0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 -1280 0 1 {name=l65 sig_type=std_logic lab=hold_delay1}
 C {devices/lab_pin.sym} -140 -1280 0 0 {name=l66 sig_type=std_logic lab=sample_on}
@@ -77,34 +50,7 @@ C {sky130_stdcells/clkdlybuf4s50_1.sym} 120 -1280 0 0 {name=xhold_delay1 VGND=VS
 C {devices/lab_pin.sym} 160 -1280 0 1 {name=l69 sig_type=std_logic lab=hold_delay2}
 N 160 -1280 300 -1280 {lab=hold_delay2}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 340 -1280 0 0 {name=xhold_delay2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 380 -1280 0 1 {name=l72 sig_type=std_logic lab=hold_delay3}
-N 380 -1280 520 -1280 {lab=hold_delay3}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 560 -1280 0 0 {name=xhold_delay3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 600 -1280 0 1 {name=l75 sig_type=std_logic lab=hold_delay4}
-N 600 -1280 740 -1280 {lab=hold_delay4}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 780 -1280 0 0 {name=xhold_delay4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 820 -1280 0 1 {name=l78 sig_type=std_logic lab=hold_delay5}
-N 820 -1280 960 -1280 {lab=hold_delay5}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 -1280 0 0 {name=xhold_delay5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1040 -1280 0 1 {name=l81 sig_type=std_logic lab=hold_delay6}
-N 1040 -1280 1180 -1280 {lab=hold_delay6}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1220 -1280 0 0 {name=xhold_delay6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1260 -1280 0 1 {name=l84 sig_type=std_logic lab=hold_delay7}
-N 1260 -1280 1400 -1280 {lab=hold_delay7}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1440 -1280 0 0 {name=xhold_delay7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1480 -1280 0 1 {name=l87 sig_type=std_logic lab=hold_delay8}
-N 1480 -1280 1620 -1280 {lab=hold_delay8}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1660 -1280 0 0 {name=xhold_delay8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1700 -1280 0 1 {name=l90 sig_type=std_logic lab=hold_delay9}
-N 1700 -1280 1840 -1280 {lab=hold_delay9}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1880 -1280 0 0 {name=xhold_delay9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1920 -1280 0 1 {name=l93 sig_type=std_logic lab=hold_delay10}
-N 1920 -1280 2060 -1280 {lab=hold_delay10}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2100 -1280 0 0 {name=xhold_delay10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2140 -1280 0 1 {name=l96 sig_type=std_logic lab=hold_delay11}
-N 2140 -1280 2280 -1280 {lab=hold_delay11}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2320 -1280 0 0 {name=xhold_delay11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2360 -1280 0 1 {name=l99 sig_type=std_logic lab=hold_late}
+C {devices/lab_pin.sym} 380 -1280 0 1 {name=l72 sig_type=std_logic lab=hold_late}
 C {sky130_stdcells/or2_2.sym} 2700 -1260 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2640 -1280 0 0 {name=l101 sig_type=std_logic lab=SAMPLE}
 C {devices/lab_pin.sym} 2640 -1240 0 0 {name=l102 sig_type=std_logic lab=hold_late}
@@ -222,32 +168,15 @@ C {devices/lab_pin.sym} 40 160 0 1 {name=l157 sig_type=std_logic lab=dn9}
 C {sky130_stdcells/nor3_1.sym} 0 300 0 0 {name=xdrive_p9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 260 0 0 {name=l159 sig_type=std_logic lab=dn9}
 C {devices/lab_pin.sym} -60 300 0 0 {name=l160 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} -60 340 0 0 {name=l161 sig_type=std_logic lab=vrefn_late9}
+C {devices/lab_pin.sym} -60 340 0 0 {name=l161 sig_type=std_logic lab=vrefn_on9}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l162 sig_type=std_logic lab=vrefp_on9}
 C {sky130_stdcells/nor3_1.sym} 0 460 0 0 {name=xdrive_n9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 420 0 0 {name=l164 sig_type=std_logic lab=D9}
 C {devices/lab_pin.sym} -60 460 0 0 {name=l165 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} -60 500 0 0 {name=l166 sig_type=std_logic lab=vrefp_late9}
+C {devices/lab_pin.sym} -60 500 0 0 {name=l166 sig_type=std_logic lab=vrefp_on9}
 C {devices/lab_pin.sym} 60 460 0 1 {name=l167 sig_type=std_logic lab=vrefn_on9}
 T {nor3_1 drives the gate, under 40 fF} 200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 600 0 0 {name=xvrefp_delay9_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 40 600 0 1 {name=l170 sig_type=std_logic lab=vrefp_late9}
-C {devices/lab_pin.sym} -40 600 0 0 {name=l171 sig_type=std_logic lab=vrefp_on9}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 640 0 0 {name=C_vrefp_delay9_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 300 610 300 590 {lab=vrefp_late9}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l174 sig_type=std_logic lab=vrefp_late9}
-N 300 670 300 690 {lab=VSS}
-C {devices/lab_pin.sym} 300 690 0 1 {name=l176 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 740 0 0 {name=xvrefn_delay9_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 40 740 0 1 {name=l178 sig_type=std_logic lab=vrefn_late9}
-C {devices/lab_pin.sym} -40 740 0 0 {name=l179 sig_type=std_logic lab=vrefn_on9}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 780 0 0 {name=C_vrefn_delay9_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 300 750 300 730 {lab=vrefn_late9}
-C {devices/lab_pin.sym} 300 730 0 1 {name=l182 sig_type=std_logic lab=vrefn_late9}
-N 300 810 300 830 {lab=VSS}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l184 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 320 405 0 0 0.3 0.3 {}
 T {bit 8} 860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -480 0 0 {name=C8 model=cap_mim_m3_1 W=1.6 L=1.6 MF=256 spiceprefix=X}
 N 1000 -510 1000 -530 {lab=TOP}
@@ -324,32 +253,15 @@ C {devices/lab_pin.sym} 1040 160 0 1 {name=l217 sig_type=std_logic lab=dn8}
 C {sky130_stdcells/nor3_1.sym} 1000 300 0 0 {name=xdrive_p8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 940 260 0 0 {name=l219 sig_type=std_logic lab=dn8}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l220 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 940 340 0 0 {name=l221 sig_type=std_logic lab=vrefn_late8}
+C {devices/lab_pin.sym} 940 340 0 0 {name=l221 sig_type=std_logic lab=vrefn_on8}
 C {devices/lab_pin.sym} 1060 300 0 1 {name=l222 sig_type=std_logic lab=vrefp_on8}
 C {sky130_stdcells/nor3_1.sym} 1000 460 0 0 {name=xdrive_n8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 940 420 0 0 {name=l224 sig_type=std_logic lab=D8}
 C {devices/lab_pin.sym} 940 460 0 0 {name=l225 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 940 500 0 0 {name=l226 sig_type=std_logic lab=vrefp_late8}
+C {devices/lab_pin.sym} 940 500 0 0 {name=l226 sig_type=std_logic lab=vrefp_on8}
 C {devices/lab_pin.sym} 1060 460 0 1 {name=l227 sig_type=std_logic lab=vrefn_on8}
 T {nor3_1 drives the gate, under 40 fF} 1200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 600 0 0 {name=xvrefp_delay8_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1040 600 0 1 {name=l230 sig_type=std_logic lab=vrefp_late8}
-C {devices/lab_pin.sym} 960 600 0 0 {name=l231 sig_type=std_logic lab=vrefp_on8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=C_vrefp_delay8_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 1300 610 1300 590 {lab=vrefp_late8}
-C {devices/lab_pin.sym} 1300 590 0 1 {name=l234 sig_type=std_logic lab=vrefp_late8}
-N 1300 670 1300 690 {lab=VSS}
-C {devices/lab_pin.sym} 1300 690 0 1 {name=l236 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 740 0 0 {name=xvrefn_delay8_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1040 740 0 1 {name=l238 sig_type=std_logic lab=vrefn_late8}
-C {devices/lab_pin.sym} 960 740 0 0 {name=l239 sig_type=std_logic lab=vrefn_on8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 780 0 0 {name=C_vrefn_delay8_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 1300 750 1300 730 {lab=vrefn_late8}
-C {devices/lab_pin.sym} 1300 730 0 1 {name=l242 sig_type=std_logic lab=vrefn_late8}
-N 1300 810 1300 830 {lab=VSS}
-C {devices/lab_pin.sym} 1300 830 0 1 {name=l244 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 1320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 1320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 1320 405 0 0 0.3 0.3 {}
 T {bit 7} 1860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -480 0 0 {name=C7 model=cap_mim_m3_1 W=1.6 L=1.6 MF=128 spiceprefix=X}
 N 2000 -510 2000 -530 {lab=TOP}
@@ -426,32 +338,15 @@ C {devices/lab_pin.sym} 2040 160 0 1 {name=l277 sig_type=std_logic lab=dn7}
 C {sky130_stdcells/nor3_1.sym} 2000 300 0 0 {name=xdrive_p7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1940 260 0 0 {name=l279 sig_type=std_logic lab=dn7}
 C {devices/lab_pin.sym} 1940 300 0 0 {name=l280 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1940 340 0 0 {name=l281 sig_type=std_logic lab=vrefn_late7}
+C {devices/lab_pin.sym} 1940 340 0 0 {name=l281 sig_type=std_logic lab=vrefn_on7}
 C {devices/lab_pin.sym} 2060 300 0 1 {name=l282 sig_type=std_logic lab=vrefp_on7}
 C {sky130_stdcells/nor3_1.sym} 2000 460 0 0 {name=xdrive_n7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1940 420 0 0 {name=l284 sig_type=std_logic lab=D7}
 C {devices/lab_pin.sym} 1940 460 0 0 {name=l285 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1940 500 0 0 {name=l286 sig_type=std_logic lab=vrefp_late7}
+C {devices/lab_pin.sym} 1940 500 0 0 {name=l286 sig_type=std_logic lab=vrefp_on7}
 C {devices/lab_pin.sym} 2060 460 0 1 {name=l287 sig_type=std_logic lab=vrefn_on7}
 T {nor3_1 drives the gate, under 40 fF} 2200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2000 600 0 0 {name=xvrefp_delay7_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2040 600 0 1 {name=l290 sig_type=std_logic lab=vrefp_late7}
-C {devices/lab_pin.sym} 1960 600 0 0 {name=l291 sig_type=std_logic lab=vrefp_on7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 640 0 0 {name=C_vrefp_delay7_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 2300 610 2300 590 {lab=vrefp_late7}
-C {devices/lab_pin.sym} 2300 590 0 1 {name=l294 sig_type=std_logic lab=vrefp_late7}
-N 2300 670 2300 690 {lab=VSS}
-C {devices/lab_pin.sym} 2300 690 0 1 {name=l296 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2000 740 0 0 {name=xvrefn_delay7_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2040 740 0 1 {name=l298 sig_type=std_logic lab=vrefn_late7}
-C {devices/lab_pin.sym} 1960 740 0 0 {name=l299 sig_type=std_logic lab=vrefn_on7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 780 0 0 {name=C_vrefn_delay7_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 2300 750 2300 730 {lab=vrefn_late7}
-C {devices/lab_pin.sym} 2300 730 0 1 {name=l302 sig_type=std_logic lab=vrefn_late7}
-N 2300 810 2300 830 {lab=VSS}
-C {devices/lab_pin.sym} 2300 830 0 1 {name=l304 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 2320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 2320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 2320 405 0 0 0.3 0.3 {}
 T {bit 6} 2860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -480 0 0 {name=C6 model=cap_mim_m3_1 W=1.6 L=1.6 MF=64 spiceprefix=X}
 N 3000 -510 3000 -530 {lab=TOP}
@@ -528,32 +423,15 @@ C {devices/lab_pin.sym} 3040 160 0 1 {name=l337 sig_type=std_logic lab=dn6}
 C {sky130_stdcells/nor3_1.sym} 3000 300 0 0 {name=xdrive_p6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2940 260 0 0 {name=l339 sig_type=std_logic lab=dn6}
 C {devices/lab_pin.sym} 2940 300 0 0 {name=l340 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 2940 340 0 0 {name=l341 sig_type=std_logic lab=vrefn_late6}
+C {devices/lab_pin.sym} 2940 340 0 0 {name=l341 sig_type=std_logic lab=vrefn_on6}
 C {devices/lab_pin.sym} 3060 300 0 1 {name=l342 sig_type=std_logic lab=vrefp_on6}
 C {sky130_stdcells/nor3_1.sym} 3000 460 0 0 {name=xdrive_n6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2940 420 0 0 {name=l344 sig_type=std_logic lab=D6}
 C {devices/lab_pin.sym} 2940 460 0 0 {name=l345 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 2940 500 0 0 {name=l346 sig_type=std_logic lab=vrefp_late6}
+C {devices/lab_pin.sym} 2940 500 0 0 {name=l346 sig_type=std_logic lab=vrefp_on6}
 C {devices/lab_pin.sym} 3060 460 0 1 {name=l347 sig_type=std_logic lab=vrefn_on6}
 T {nor3_1 drives the gate, under 40 fF} 3200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3000 600 0 0 {name=xvrefp_delay6_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3040 600 0 1 {name=l350 sig_type=std_logic lab=vrefp_late6}
-C {devices/lab_pin.sym} 2960 600 0 0 {name=l351 sig_type=std_logic lab=vrefp_on6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 640 0 0 {name=C_vrefp_delay6_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 3300 610 3300 590 {lab=vrefp_late6}
-C {devices/lab_pin.sym} 3300 590 0 1 {name=l354 sig_type=std_logic lab=vrefp_late6}
-N 3300 670 3300 690 {lab=VSS}
-C {devices/lab_pin.sym} 3300 690 0 1 {name=l356 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3000 740 0 0 {name=xvrefn_delay6_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3040 740 0 1 {name=l358 sig_type=std_logic lab=vrefn_late6}
-C {devices/lab_pin.sym} 2960 740 0 0 {name=l359 sig_type=std_logic lab=vrefn_on6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 780 0 0 {name=C_vrefn_delay6_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 3300 750 3300 730 {lab=vrefn_late6}
-C {devices/lab_pin.sym} 3300 730 0 1 {name=l362 sig_type=std_logic lab=vrefn_late6}
-N 3300 810 3300 830 {lab=VSS}
-C {devices/lab_pin.sym} 3300 830 0 1 {name=l364 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 3320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 3320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 3320 405 0 0 0.3 0.3 {}
 T {bit 5} 3860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -480 0 0 {name=C5 model=cap_mim_m3_1 W=1.6 L=1.6 MF=32 spiceprefix=X}
 N 4000 -510 4000 -530 {lab=TOP}
@@ -630,32 +508,15 @@ C {devices/lab_pin.sym} 4040 160 0 1 {name=l397 sig_type=std_logic lab=dn5}
 C {sky130_stdcells/nor3_1.sym} 4000 300 0 0 {name=xdrive_p5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3940 260 0 0 {name=l399 sig_type=std_logic lab=dn5}
 C {devices/lab_pin.sym} 3940 300 0 0 {name=l400 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 3940 340 0 0 {name=l401 sig_type=std_logic lab=vrefn_late5}
+C {devices/lab_pin.sym} 3940 340 0 0 {name=l401 sig_type=std_logic lab=vrefn_on5}
 C {devices/lab_pin.sym} 4060 300 0 1 {name=l402 sig_type=std_logic lab=vrefp_on5}
 C {sky130_stdcells/nor3_1.sym} 4000 460 0 0 {name=xdrive_n5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3940 420 0 0 {name=l404 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 3940 460 0 0 {name=l405 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 3940 500 0 0 {name=l406 sig_type=std_logic lab=vrefp_late5}
+C {devices/lab_pin.sym} 3940 500 0 0 {name=l406 sig_type=std_logic lab=vrefp_on5}
 C {devices/lab_pin.sym} 4060 460 0 1 {name=l407 sig_type=std_logic lab=vrefn_on5}
 T {nor3_1 drives the gate, under 40 fF} 4200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4000 600 0 0 {name=xvrefp_delay5_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 4040 600 0 1 {name=l410 sig_type=std_logic lab=vrefp_late5}
-C {devices/lab_pin.sym} 3960 600 0 0 {name=l411 sig_type=std_logic lab=vrefp_on5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 640 0 0 {name=C_vrefp_delay5_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 4300 610 4300 590 {lab=vrefp_late5}
-C {devices/lab_pin.sym} 4300 590 0 1 {name=l414 sig_type=std_logic lab=vrefp_late5}
-N 4300 670 4300 690 {lab=VSS}
-C {devices/lab_pin.sym} 4300 690 0 1 {name=l416 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4000 740 0 0 {name=xvrefn_delay5_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 4040 740 0 1 {name=l418 sig_type=std_logic lab=vrefn_late5}
-C {devices/lab_pin.sym} 3960 740 0 0 {name=l419 sig_type=std_logic lab=vrefn_on5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 780 0 0 {name=C_vrefn_delay5_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 4300 750 4300 730 {lab=vrefn_late5}
-C {devices/lab_pin.sym} 4300 730 0 1 {name=l422 sig_type=std_logic lab=vrefn_late5}
-N 4300 810 4300 830 {lab=VSS}
-C {devices/lab_pin.sym} 4300 830 0 1 {name=l424 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 4320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 4320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 4320 405 0 0 0.3 0.3 {}
 T {bit 4} 4860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -480 0 0 {name=C4 model=cap_mim_m3_1 W=1.6 L=1.6 MF=16 spiceprefix=X}
 N 5000 -510 5000 -530 {lab=TOP}
@@ -732,32 +593,15 @@ C {devices/lab_pin.sym} 5040 160 0 1 {name=l457 sig_type=std_logic lab=dn4}
 C {sky130_stdcells/nor3_1.sym} 5000 300 0 0 {name=xdrive_p4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 4940 260 0 0 {name=l459 sig_type=std_logic lab=dn4}
 C {devices/lab_pin.sym} 4940 300 0 0 {name=l460 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 4940 340 0 0 {name=l461 sig_type=std_logic lab=vrefn_late4}
+C {devices/lab_pin.sym} 4940 340 0 0 {name=l461 sig_type=std_logic lab=vrefn_on4}
 C {devices/lab_pin.sym} 5060 300 0 1 {name=l462 sig_type=std_logic lab=vrefp_on4}
 C {sky130_stdcells/nor3_1.sym} 5000 460 0 0 {name=xdrive_n4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 4940 420 0 0 {name=l464 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 4940 460 0 0 {name=l465 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 4940 500 0 0 {name=l466 sig_type=std_logic lab=vrefp_late4}
+C {devices/lab_pin.sym} 4940 500 0 0 {name=l466 sig_type=std_logic lab=vrefp_on4}
 C {devices/lab_pin.sym} 5060 460 0 1 {name=l467 sig_type=std_logic lab=vrefn_on4}
 T {nor3_1 drives the gate, under 40 fF} 5200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 5000 600 0 0 {name=xvrefp_delay4_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 5040 600 0 1 {name=l470 sig_type=std_logic lab=vrefp_late4}
-C {devices/lab_pin.sym} 4960 600 0 0 {name=l471 sig_type=std_logic lab=vrefp_on4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5300 640 0 0 {name=C_vrefp_delay4_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 5300 610 5300 590 {lab=vrefp_late4}
-C {devices/lab_pin.sym} 5300 590 0 1 {name=l474 sig_type=std_logic lab=vrefp_late4}
-N 5300 670 5300 690 {lab=VSS}
-C {devices/lab_pin.sym} 5300 690 0 1 {name=l476 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 5000 740 0 0 {name=xvrefn_delay4_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 5040 740 0 1 {name=l478 sig_type=std_logic lab=vrefn_late4}
-C {devices/lab_pin.sym} 4960 740 0 0 {name=l479 sig_type=std_logic lab=vrefn_on4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5300 780 0 0 {name=C_vrefn_delay4_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 5300 750 5300 730 {lab=vrefn_late4}
-C {devices/lab_pin.sym} 5300 730 0 1 {name=l482 sig_type=std_logic lab=vrefn_late4}
-N 5300 810 5300 830 {lab=VSS}
-C {devices/lab_pin.sym} 5300 830 0 1 {name=l484 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 5320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 5320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 5320 405 0 0 0.3 0.3 {}
 T {bit 3} 5860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 -480 0 0 {name=C3 model=cap_mim_m3_1 W=1.6 L=1.6 MF=8 spiceprefix=X}
 N 6000 -510 6000 -530 {lab=TOP}
@@ -834,32 +678,15 @@ C {devices/lab_pin.sym} 6040 160 0 1 {name=l517 sig_type=std_logic lab=dn3}
 C {sky130_stdcells/nor3_1.sym} 6000 300 0 0 {name=xdrive_p3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 5940 260 0 0 {name=l519 sig_type=std_logic lab=dn3}
 C {devices/lab_pin.sym} 5940 300 0 0 {name=l520 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 5940 340 0 0 {name=l521 sig_type=std_logic lab=vrefn_late3}
+C {devices/lab_pin.sym} 5940 340 0 0 {name=l521 sig_type=std_logic lab=vrefn_on3}
 C {devices/lab_pin.sym} 6060 300 0 1 {name=l522 sig_type=std_logic lab=vrefp_on3}
 C {sky130_stdcells/nor3_1.sym} 6000 460 0 0 {name=xdrive_n3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 5940 420 0 0 {name=l524 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 5940 460 0 0 {name=l525 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 5940 500 0 0 {name=l526 sig_type=std_logic lab=vrefp_late3}
+C {devices/lab_pin.sym} 5940 500 0 0 {name=l526 sig_type=std_logic lab=vrefp_on3}
 C {devices/lab_pin.sym} 6060 460 0 1 {name=l527 sig_type=std_logic lab=vrefn_on3}
 T {nor3_1 drives the gate, under 40 fF} 6200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 6000 600 0 0 {name=xvrefp_delay3_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 6040 600 0 1 {name=l530 sig_type=std_logic lab=vrefp_late3}
-C {devices/lab_pin.sym} 5960 600 0 0 {name=l531 sig_type=std_logic lab=vrefp_on3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 640 0 0 {name=C_vrefp_delay3_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 6300 610 6300 590 {lab=vrefp_late3}
-C {devices/lab_pin.sym} 6300 590 0 1 {name=l534 sig_type=std_logic lab=vrefp_late3}
-N 6300 670 6300 690 {lab=VSS}
-C {devices/lab_pin.sym} 6300 690 0 1 {name=l536 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 6000 740 0 0 {name=xvrefn_delay3_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 6040 740 0 1 {name=l538 sig_type=std_logic lab=vrefn_late3}
-C {devices/lab_pin.sym} 5960 740 0 0 {name=l539 sig_type=std_logic lab=vrefn_on3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 780 0 0 {name=C_vrefn_delay3_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 6300 750 6300 730 {lab=vrefn_late3}
-C {devices/lab_pin.sym} 6300 730 0 1 {name=l542 sig_type=std_logic lab=vrefn_late3}
-N 6300 810 6300 830 {lab=VSS}
-C {devices/lab_pin.sym} 6300 830 0 1 {name=l544 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 6320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 6320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 6320 405 0 0 0.3 0.3 {}
 T {bit 2} 6860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 -480 0 0 {name=C2 model=cap_mim_m3_1 W=1.6 L=1.6 MF=4 spiceprefix=X}
 N 7000 -510 7000 -530 {lab=TOP}
@@ -936,32 +763,15 @@ C {devices/lab_pin.sym} 7040 160 0 1 {name=l577 sig_type=std_logic lab=dn2}
 C {sky130_stdcells/nor3_1.sym} 7000 300 0 0 {name=xdrive_p2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 6940 260 0 0 {name=l579 sig_type=std_logic lab=dn2}
 C {devices/lab_pin.sym} 6940 300 0 0 {name=l580 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 6940 340 0 0 {name=l581 sig_type=std_logic lab=vrefn_late2}
+C {devices/lab_pin.sym} 6940 340 0 0 {name=l581 sig_type=std_logic lab=vrefn_on2}
 C {devices/lab_pin.sym} 7060 300 0 1 {name=l582 sig_type=std_logic lab=vrefp_on2}
 C {sky130_stdcells/nor3_1.sym} 7000 460 0 0 {name=xdrive_n2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 6940 420 0 0 {name=l584 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 6940 460 0 0 {name=l585 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 6940 500 0 0 {name=l586 sig_type=std_logic lab=vrefp_late2}
+C {devices/lab_pin.sym} 6940 500 0 0 {name=l586 sig_type=std_logic lab=vrefp_on2}
 C {devices/lab_pin.sym} 7060 460 0 1 {name=l587 sig_type=std_logic lab=vrefn_on2}
 T {nor3_1 drives the gate, under 40 fF} 7200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 7000 600 0 0 {name=xvrefp_delay2_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 7040 600 0 1 {name=l590 sig_type=std_logic lab=vrefp_late2}
-C {devices/lab_pin.sym} 6960 600 0 0 {name=l591 sig_type=std_logic lab=vrefp_on2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7300 640 0 0 {name=C_vrefp_delay2_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 7300 610 7300 590 {lab=vrefp_late2}
-C {devices/lab_pin.sym} 7300 590 0 1 {name=l594 sig_type=std_logic lab=vrefp_late2}
-N 7300 670 7300 690 {lab=VSS}
-C {devices/lab_pin.sym} 7300 690 0 1 {name=l596 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 7000 740 0 0 {name=xvrefn_delay2_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 7040 740 0 1 {name=l598 sig_type=std_logic lab=vrefn_late2}
-C {devices/lab_pin.sym} 6960 740 0 0 {name=l599 sig_type=std_logic lab=vrefn_on2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7300 780 0 0 {name=C_vrefn_delay2_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 7300 750 7300 730 {lab=vrefn_late2}
-C {devices/lab_pin.sym} 7300 730 0 1 {name=l602 sig_type=std_logic lab=vrefn_late2}
-N 7300 810 7300 830 {lab=VSS}
-C {devices/lab_pin.sym} 7300 830 0 1 {name=l604 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 7320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 7320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 7320 405 0 0 0.3 0.3 {}
 T {bit 1} 7860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 -480 0 0 {name=C1 model=cap_mim_m3_1 W=1.6 L=1.6 MF=2 spiceprefix=X}
 N 8000 -510 8000 -530 {lab=TOP}
@@ -1038,32 +848,15 @@ C {devices/lab_pin.sym} 8040 160 0 1 {name=l637 sig_type=std_logic lab=dn1}
 C {sky130_stdcells/nor3_1.sym} 8000 300 0 0 {name=xdrive_p1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 7940 260 0 0 {name=l639 sig_type=std_logic lab=dn1}
 C {devices/lab_pin.sym} 7940 300 0 0 {name=l640 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 7940 340 0 0 {name=l641 sig_type=std_logic lab=vrefn_late1}
+C {devices/lab_pin.sym} 7940 340 0 0 {name=l641 sig_type=std_logic lab=vrefn_on1}
 C {devices/lab_pin.sym} 8060 300 0 1 {name=l642 sig_type=std_logic lab=vrefp_on1}
 C {sky130_stdcells/nor3_1.sym} 8000 460 0 0 {name=xdrive_n1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 7940 420 0 0 {name=l644 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 7940 460 0 0 {name=l645 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 7940 500 0 0 {name=l646 sig_type=std_logic lab=vrefp_late1}
+C {devices/lab_pin.sym} 7940 500 0 0 {name=l646 sig_type=std_logic lab=vrefp_on1}
 C {devices/lab_pin.sym} 8060 460 0 1 {name=l647 sig_type=std_logic lab=vrefn_on1}
 T {nor3_1 drives the gate, under 40 fF} 8200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 8000 600 0 0 {name=xvrefp_delay1_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 8040 600 0 1 {name=l650 sig_type=std_logic lab=vrefp_late1}
-C {devices/lab_pin.sym} 7960 600 0 0 {name=l651 sig_type=std_logic lab=vrefp_on1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8300 640 0 0 {name=C_vrefp_delay1_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 8300 610 8300 590 {lab=vrefp_late1}
-C {devices/lab_pin.sym} 8300 590 0 1 {name=l654 sig_type=std_logic lab=vrefp_late1}
-N 8300 670 8300 690 {lab=VSS}
-C {devices/lab_pin.sym} 8300 690 0 1 {name=l656 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 8000 740 0 0 {name=xvrefn_delay1_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 8040 740 0 1 {name=l658 sig_type=std_logic lab=vrefn_late1}
-C {devices/lab_pin.sym} 7960 740 0 0 {name=l659 sig_type=std_logic lab=vrefn_on1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8300 780 0 0 {name=C_vrefn_delay1_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 8300 750 8300 730 {lab=vrefn_late1}
-C {devices/lab_pin.sym} 8300 730 0 1 {name=l662 sig_type=std_logic lab=vrefn_late1}
-N 8300 810 8300 830 {lab=VSS}
-C {devices/lab_pin.sym} 8300 830 0 1 {name=l664 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 8320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 8320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 8320 405 0 0 0.3 0.3 {}
 T {bit 0} 8860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 9000 -480 0 0 {name=C0 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 N 9000 -510 9000 -530 {lab=TOP}
@@ -1140,32 +933,15 @@ C {devices/lab_pin.sym} 9040 160 0 1 {name=l697 sig_type=std_logic lab=dn0}
 C {sky130_stdcells/nor3_1.sym} 9000 300 0 0 {name=xdrive_p0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 8940 260 0 0 {name=l699 sig_type=std_logic lab=dn0}
 C {devices/lab_pin.sym} 8940 300 0 0 {name=l700 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 8940 340 0 0 {name=l701 sig_type=std_logic lab=vrefn_late0}
+C {devices/lab_pin.sym} 8940 340 0 0 {name=l701 sig_type=std_logic lab=vrefn_on0}
 C {devices/lab_pin.sym} 9060 300 0 1 {name=l702 sig_type=std_logic lab=vrefp_on0}
 C {sky130_stdcells/nor3_1.sym} 9000 460 0 0 {name=xdrive_n0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 8940 420 0 0 {name=l704 sig_type=std_logic lab=D0}
 C {devices/lab_pin.sym} 8940 460 0 0 {name=l705 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 8940 500 0 0 {name=l706 sig_type=std_logic lab=vrefp_late0}
+C {devices/lab_pin.sym} 8940 500 0 0 {name=l706 sig_type=std_logic lab=vrefp_on0}
 C {devices/lab_pin.sym} 9060 460 0 1 {name=l707 sig_type=std_logic lab=vrefn_on0}
 T {nor3_1 drives the gate, under 40 fF} 9200 380 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 9000 600 0 0 {name=xvrefp_delay0_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 9040 600 0 1 {name=l710 sig_type=std_logic lab=vrefp_late0}
-C {devices/lab_pin.sym} 8960 600 0 0 {name=l711 sig_type=std_logic lab=vrefp_on0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 9300 640 0 0 {name=C_vrefp_delay0_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 9300 610 9300 590 {lab=vrefp_late0}
-C {devices/lab_pin.sym} 9300 590 0 1 {name=l714 sig_type=std_logic lab=vrefp_late0}
-N 9300 670 9300 690 {lab=VSS}
-C {devices/lab_pin.sym} 9300 690 0 1 {name=l716 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 9000 740 0 0 {name=xvrefn_delay0_0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 9040 740 0 1 {name=l718 sig_type=std_logic lab=vrefn_late0}
-C {devices/lab_pin.sym} 8960 740 0 0 {name=l719 sig_type=std_logic lab=vrefn_on0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 9300 780 0 0 {name=C_vrefn_delay0_0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 9300 750 9300 730 {lab=vrefn_late0}
-C {devices/lab_pin.sym} 9300 730 0 1 {name=l722 sig_type=std_logic lab=vrefn_late0}
-N 9300 810 9300 830 {lab=VSS}
-C {devices/lab_pin.sym} 9300 830 0 1 {name=l724 sig_type=std_logic lab=VSS}
-T {4 x 4 um mim load: a switch closes only after the other gate} 9320 660 0 0 0.3 0.3 {}
-T {has been low for 0.4 ns at ff (0.6 ns at tt)} 9320 685 0 0 0.3 0.3 {}
+T {the nor3 inputs take the other switch gate, so a switch closes one gate delay after the other opens} 9320 405 0 0 0.3 0.3 {}
 T {termination} 9860 -600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 10000 -480 0 0 {name=Ct model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 N 10000 -510 10000 -530 {lab=TOP}
