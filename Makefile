@@ -22,13 +22,15 @@ build/netlist/%.spice: design/%.sch
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# signoff runs a bench only for its rows, so the figure-only benches run here at every corner
+# signoff runs a bench only for its rows, so the figure-only benches run here at every corner:
+# sensor and noise, and the comparator on both ends and the middle of the supply range
+comma := ,
+empty :=
+space := $(empty) $(empty)
 test: deps all
 	$(PYTHON) -m pytest -q tests
-	for corner in $(CORNERS); do \
-		signoff sim signoff/elbtherm.toml sensor --corner $$corner || exit 1; \
-		signoff sim signoff/elbtherm.toml noise --corner $$corner || exit 1; \
-	done
+	signoff sim signoff/elbtherm.toml sensor noise --corner $(subst $(space),$(comma),$(CORNERS)) -j 8 --out build/sim/figures
+	signoff sim signoff/elbtherm.toml comparator --corner $(subst $(space),$(comma),$(CORNERS)) --at vdd=1.62,1.8,1.98 -j 8 --out build/sim/comparator
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 chain: deps all

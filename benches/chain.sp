@@ -1,6 +1,7 @@
-elbtherm whole chain, two conversions after a reset inside B9, at 0 20 35 50 70 C
+elbtherm whole chain over 0 20 35 50 70 C, codes from tracking and after a reset inside B9
 .include ../design/params.spice
 .include ../design/elbtherm.spice
+.include transient.spice
 
 * supplies, taps and bias
 vdd vdd 0 {vdd}
@@ -13,13 +14,17 @@ ibias ibias 0 100n
 rbias ibias 0 50meg
 
 * clock, start and reset through kit inverters
-* Start and the reset release pass two flops each, so the first conversion starts at
-* 3 clock periods. The reset falls a quarter cycle into its B9 and lasts one cycle,
-* and the two conversions after it end at 21 and 33 periods.
+* The clock rises on whole periods. Start and the reset release pass two flops each, so
+* the first conversion runs from 3 to 15 periods with the array tracking vbuf before it.
+* With second_reset at 5.25 the reset falls a quarter cycle into that conversion's B9 and
+* lasts one cycle, and the two conversions after it end at 21 and 33 periods. At 100 it
+* falls after the run.
+.param second_reset=100
 vclk clk_source 0 pulse(0 {vdd} {clock_period/2} 5n 5n {clock_period/2-5n} {clock_period})
 vstart start_source 0 pwl(0 {vdd} {clock_period/4} {vdd} {clock_period/4+5n} 0)
 vrst rst_source 0 pwl(0 {vdd} {0.25*clock_period} {vdd} {0.25*clock_period+5n} 0
-+ {5.25*clock_period} 0 {5.25*clock_period+5n} {vdd} {6.25*clock_period} {vdd} {6.25*clock_period+5n} 0)
++ {second_reset*clock_period} 0 {second_reset*clock_period+5n} {vdd}
++ {(second_reset+1)*clock_period} {vdd} {(second_reset+1)*clock_period+5n} 0)
 xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
@@ -40,31 +45,43 @@ cload_code0 code0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
 
-* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time.
-* The usual value is kept here for run time, although with the 200 ns step it is too
-* coarse for the comparator's latch (see the design notes).
-.options xtrtol=7
-
 .control
 set num_threads=1
-save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
+* Each run ends half a cycle into the bit cycles of the next conversion, where the array's
+* sample switches are open. The Verilator shim keeps the last reported outputs from one
+* transient to the next and reports only changes, while ngspice starts each transient with
+* the d_cosim outputs at 0; a run that ended tracking would leave the sample switches open
+* through the next run's reset. The post checks that the array tracked before each first
+* conversion.
+let tracking_stop = 17.5 * clock_period
+let reset_stop = 35.5 * clock_period
 
-foreach temperature 0 20 35 50 70
+* one conversion from tracking
+foreach temperature 0 20 35 50
   option temp=$temperature
-  tran 200n 287.5u
-  write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+  tran $&tran_step $&tracking_stop 0 $&tran_max
+  write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
 end
 
-* read 35 C on both ends of the supply range against the trim taken on the corner's own supply
+* at 70 C, where the array settles slowest, two conversions after the reset inside B9
+alterparam second_reset=5.25
+reset
+option temp=70
+tran $&tran_step $&reset_stop 0 $&tran_max
+write chain_70c_reset.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
+
+* 35 C on both ends of the supply range, read against the trim on the corner's own supply
+alterparam second_reset=100
 alterparam vdd=1.62
 reset
 option temp=35
-tran 200n 287.5u
-write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran $&tran_step $&tracking_stop 0 $&tran_max
+write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
 
 alterparam vdd=1.98
 reset
 option temp=35
-tran 200n 287.5u
-write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran $&tran_step $&tracking_stop 0 $&tran_max
+write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
 .endc

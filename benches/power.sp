@@ -33,19 +33,19 @@ cload_done done 0 10f
 cload_valid valid 0 10f
 
 * The second conversion runs from 16 to 28 clock periods, with the first one before it.
-* ngspice lowers trtol to 1 once XSPICE devices are present, which doubles the run time.
-* The usual value is kept here for run time, although with the 200 ns step it is too
-* coarse for the comparator's latch (see the design notes).
-.options xtrtol=7
+.include transient.spice
 
 .control
 set num_threads=1
 save v(vdd) v(vsens) v(vrefp) v(vrefn) i(vdd) i(vsens) i(vrefp_tap) i(vrefn_tap)
-tran 200n 240u
+let stop = 28.8 * clock_period
+tran $&tran_step $&stop 0 $&tran_max
+let window_start = 16 * clock_period
+let window_stop = 28 * clock_period
 let sensor_power = -v(vsens) * i(vsens)
 let supply_w = -v(vdd) * i(vdd) + sensor_power - v(vrefp) * i(vrefp_tap) - v(vrefn) * i(vrefn_tap)
-meas tran analog_w avg supply_w from=133.333u to=233.333u
-meas tran sensor_w avg sensor_power from=133.333u to=233.333u
+meas tran analog_w avg supply_w from=$&window_start to=$&window_stop
+meas tran sensor_w avg sensor_power from=$&window_start to=$&window_stop
 let analog_uw = 1e6 * analog_w
 let sensor_uw = 1e6 * sensor_w
 print analog_uw sensor_uw

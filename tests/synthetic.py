@@ -19,8 +19,11 @@ def write_raw(path, traces):
         file.write(data.tobytes())
 
 
-def conversion_record(codes, valid_from=0, step=PERIOD / 40):
-    """Waveforms with one done pulse per code, each one clock long, and valid rising with the pulse valid_from."""
+def conversion_record(codes, valid_from=0, step=PERIOD / 40, tracks=True):
+    """Waveforms with one done pulse per code, each one clock long, and valid rising with the pulse valid_from.
+
+    The array's sample signal is high for the first two periods, as after a reset, unless tracks is False.
+    """
     time = np.arange(0, PERIOD * (12 * len(codes) + 6), step)
     done = np.zeros_like(time)
     valid = np.zeros_like(time)
@@ -34,7 +37,9 @@ def conversion_record(codes, valid_from=0, step=PERIOD / 40):
             bits[bit, after] = VDD * ((code >> bit) & 1)
         if index >= valid_from:
             valid[after] = VDD
+    sample = np.where(time < 2 * PERIOD, VDD if tracks else 0.0, 0.0)
     traces = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(done)": done, "v(valid)": valid}
+    traces["v(xdut.sample_d)"] = sample
     traces |= {f"v(code{bit})": bits[bit] for bit in range(9, -1, -1)}
     return traces
 

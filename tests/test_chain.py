@@ -9,8 +9,10 @@ TEMPS = (0, 20, 35, 50, 70)
 
 
 def write_sweep(folder, code_of=ramp_code, extra=None):
-    for temp in TEMPS:
-        write_raw(folder / f"chain_{temp}c.raw", conversion_record([code_of(temp)] * 2))
+    (folder / "run.log").write_text("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n")
+    for temp in TEMPS[:-1]:
+        write_raw(folder / f"chain_{temp}c.raw", conversion_record([code_of(temp)]))
+    write_raw(folder / "chain_70c_reset.raw", conversion_record([code_of(70)] * 2))
     for name, codes in (extra or {}).items():
         write_raw(folder / name, conversion_record(codes))
 
@@ -47,7 +49,7 @@ def test_error_from_one_bent_point(tmp_path):
 
 
 def test_supply_readings_count_against_the_nominal_trim(tmp_path):
-    write_sweep(tmp_path, extra={"chain_35c_low.raw": [ramp_code(35) + 30] * 2, "chain_35c_high.raw": [ramp_code(35) - 5] * 2})
+    write_sweep(tmp_path, extra={"chain_35c_low.raw": [ramp_code(35) + 30], "chain_35c_high.raw": [ramp_code(35) - 5]})
     found = chain.figures(tmp_path)
     assert found["error_35c_low_c"] == pytest.approx(-3.0)
     assert found["error_35c_high_c"] == pytest.approx(0.5)
@@ -59,16 +61,45 @@ def test_rising_code_is_counted(tmp_path):
     assert chain.figures(tmp_path)["falling_steps"] == 0
 
 
-def test_codes_that_disagree_fail(tmp_path):
+def test_codes_after_reset_that_disagree_fail(tmp_path):
     write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_35c.raw", conversion_record([545, 548]))
+    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([200, 202]))
     with pytest.raises(chain.ChainError, match="differ by more than one"):
+        chain.figures(tmp_path)
+
+
+def test_codes_after_reset_one_apart_pass_with_the_first(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([201, 200]))
+    assert chain.figures(tmp_path)["code_70c"] == 201
+    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([199, 200]))
+    assert chain.figures(tmp_path)["code_70c"] == 199
+
+
+def test_reset_run_with_one_conversion_fails(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([200]))
+    with pytest.raises(chain.ChainError, match="1 conversions finished, 2 expected"):
+        chain.figures(tmp_path)
+
+
+def test_tracking_run_with_two_conversions_fails(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_35c.raw", conversion_record([550, 550]))
+    with pytest.raises(chain.ChainError, match="2 conversions finished, 1 expected"):
+        chain.figures(tmp_path)
+
+
+def test_two_runs_at_one_point_fail(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_70c.raw", conversion_record([200]))
+    with pytest.raises(chain.ChainError, match="second run at 70 C"):
         chain.figures(tmp_path)
 
 
 def test_done_without_valid_fails(tmp_path):
     write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_20c.raw", conversion_record([700, 700], valid_from=1))
+    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([200, 200], valid_from=1))
     with pytest.raises(chain.ChainError, match="valid"):
         chain.figures(tmp_path)
 
@@ -107,3 +138,24 @@ def test_main_fails_on_garbled_file_and_prints_figures_otherwise(tmp_path, capsy
     assert "falling_steps = 4" in printed and "resolution_c = 0.1" in printed
     (tmp_path / "chain_20c.raw").write_bytes(b"garbage")
     assert chain.main([str(tmp_path)]) == 1
+
+
+def test_run_whose_array_never_tracked_fails(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_35c.raw", conversion_record([ramp_code(35)], tracks=False))
+    with pytest.raises(chain.ChainError, match="never tracked"):
+        chain.figures(tmp_path)
+
+
+def test_failed_operating_point_in_the_log_fails(tmp_path):
+    write_sweep(tmp_path)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(chain.ChainError, match="did not converge"):
+        chain.figures(tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    write_sweep(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(chain.ChainError, match="log is missing"):
+        chain.figures(tmp_path)
