@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification by readers who had no part in it. Each finding below held for the plan as written. The table gives the failing case, its severity, the change made and the bench or row that covers it now.
+The plan was reviewed against the specification by readers who had no part in it, and so were the first built state of the monitor and the revised plan. The three tables follow the reviews' own numbering; P1 to P3 are three further findings on the first plan, which the later reviews do not number. Each finding below held for the plan or the build as it then stood. The table gives the failing case, its severity, the change made or planned and the bench or row that covers it now. Where the fix belongs to the weak-inversion core, the five-transistor buffer or the drawn core, which are not built yet, the row says so.
+
+Review of the architecture
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -47,18 +50,99 @@ The plan was reviewed twice against the specification by readers who had no part
      - moderate
      - The logic floors, and the trim removes the half-code offset.
      - ``tests/cases/sar_cosim_smoke.sp`` (0.587 of the window gives 601); model row not built yet
-   * - 8
+   * - P1
      - Trim and readings shared one VDD, so an offset of the comparator that moves with the supply was never seen.
      - serious
      - The chain reads 35 C again at 1.62 V and 1.98 V against the trim taken on the corner's own supply, and those errors count in ``trim_error_c``. The case held (6.7 mV of kick-back at 1.62 V, 8.9 mV at 1.98 V), so the comparator's reference input now holds a sampled copy of the top plate. That departs from the plan and has not been reviewed.
      - ``chain`` bench, figures ``error_35c_low_c`` and ``error_35c_high_c``
-   * - 9
+   * - P2
      - A conversion started before the sensor has settled sets VALID on a reading far off the temperature.
      - moderate
      - RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them drops out. The interface table states it, and the start-up row holds the settling to 2 ms.
      - row ``startup``; datasheet not built yet
-   * - 10
+   * - P3
      - START raised within a setup time of CLK, or RST_N released on a rising edge, could leave the state register split.
      - serious
      - START passes two flops and the reset release passes a two-flop synchroniser, so the state is a counter that only the synchronised start advances. A conversion starts on the third rising edge after START.
      - ``tests/cases/sar_cosim_smoke.sp``; slack rows of the routed logic not built yet
+
+Review of the first build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 8
+     - The core bows by 3.9 C: its upper PMOS runs about 0.3 V above threshold, so the core current rises sixfold from 0 to 70 C.
+     - serious
+     - Both core devices in weak inversion at every corner and temperature; not built yet. The chain at tt now reads -4.17 C at 35 C after the trim, the same bow.
+     - ``sensor`` bench at every corner; rows ``trim_error_typical``, ``trim_error``, ``trim_error_mismatch`` (pending with their figures)
+   * - 9
+     - The chain's decisions were numerically wrong: the two codes after the reset differed by 3 to 5 codes at tt and by 66 at ff.
+     - serious
+     - reltol=1e-5 for the floating plates, steps of at most 50 ns for the latch, and each transient ended where the logic model reports its outputs again (see the design notes). At tt the two codes after the reset at 70 C are 398 and 398.
+     - ``comparator`` bench at every corner and supply in the test command; rows ``converts_typical``, ``converts``; the chain post's check of the two codes
+   * - 10
+     - The comparator's sampled reference departed from the plan without review.
+     - moderate
+     - Accepted at the review; its noise term is not in the noise bench yet.
+     - ``comparator`` bench (trip point over supply); ``comparator-noise`` in the pending list
+   * - 11
+     - The buffer is seven transistors: its self-cascode mirror stacks two devices under an output that must follow the core down to 0.15 V.
+     - moderate
+     - Plain five-transistor OTA with the new core; not built yet. The buffer's share of the bow is to be at most 0.1 C at every corner.
+     - rows ``buffer_stability``, ``output_sigma``; the spread bench's figure for the buffer's share is not built yet
+   * - 12
+     - The sampled noise of sensor, buffer and top-plate switch (63 uV at tt, 70 uV at ff) exceeds its 54 uV share.
+     - moderate
+     - C_F of 3 pF or more with the new core and a printed total of one reading; not built yet.
+     - ``noise`` bench in the test command; ``comparator-noise`` in the pending list
+   * - 13
+     - The window left no margin for resolution (0.49 C per code at sf, margins 10.6 % and 10.2 %).
+     - moderate
+     - Window set again from the new core at sf and fs; not built yet.
+     - rows ``resolution``, ``window_top``, ``window_bottom``
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - A narrow sensor PMOS breaks the output-sigma row (9.0 mV of threshold sigma for 0.84/0.5).
+     - serious
+     - Sensor fingers at least 4 um wide and enough area for about 2.5 mV of output sigma, a criterion of the new core's choice; not built yet.
+     - row ``output_sigma``
+   * - 15
+     - A fixed slope target fails the resolution row once the window follows the spread.
+     - serious
+     - Minimum slope derived from the frozen spread; with the new core.
+     - rows ``resolution``, ``window_top``, ``window_bottom``
+   * - 16
+     - The gate capacitance of a large thick-oxide core slows start-up beyond 2 ms.
+     - serious
+     - Start-up taken from a transient of each candidate before the core is chosen; with the new core.
+     - row ``startup``; the drawn core's start-up row comes with the layout
+   * - 17
+     - The typical error table summed to 1.60 C against 1.5 C.
+     - moderate
+     - Curvature 0.40 C (core 0.30 C, buffer 0.10 C), quantization 0.35 C; with the new core and the error budget, neither built yet.
+     - chain rows; ``error-budget`` in the pending list
+   * - 18
+     - A fine step everywhere does not fit the chain in CI: over 30 minutes for one corner.
+     - serious
+     - Two conversions after the reset only at 70 C, one from tracking elsewhere, every transient stopped half a cycle into the next conversion, steps of at most 50 ns with reltol=1e-5 (see the design notes). The comparator bench prints its wall time per simulated microsecond. The chain took 3 min 3 s at tt on one core.
+     - ``comparator`` bench in the test command (``seconds_per_us``); rows ``converts_typical``, ``converts``; CI time

@@ -18,18 +18,19 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| converts_typical, converts | code falls over 4 steps | first codes after reset fall at every corner (tt: 594, 547, 509, 450, 406 from 0 to 70 C), but back-to-back codes at one temperature differ by up to 66, so the post stops and the rows are open; the deck's 200 ns step is too coarse for the latch (see the design notes) | schematic | `signoff run`, chain bench |
-| trim_error_typical, trim_error | 1.5 C at tt, 3.0 C | not measured, see above; the first codes alone give -3.4 C at 35 C at tt | schematic | chain bench |
-| resolution | 0.5 C per code | not measured; first codes give 0.37 C per code at tt, the window gives 0.49 C per code at sf | schematic | chain bench |
+| converts_typical, converts | code falls over 4 steps | falls over all 4 steps at every corner (tt: 591, 545, 506, 462, 398 from 0 to 70 C; the two codes after the reset at 70 C are 398 and 398) | schematic | `signoff sim signoff/elbtherm.toml chain --corner C`, one corner at a time |
+| trim_error_typical | 1.5 C at tt | 4.17 C at 35 C, set by the bow of the core; open | schematic | chain bench at tt |
+| trim_error | 3.0 C | 4.93 C (sf), 4.73 C (ss), 4.17 C (tt), 2.81 C (ff), 1.99 C (fs), worst at 35 C; open | schematic | chain bench at each corner |
+| resolution | 0.5 C per code | 0.49 C per code at sf, 0.36 at tt | schematic | chain bench at each corner |
 | output_sigma | 4 mV | 1.19 mV | schematic | spread bench, 40 seeds at tt |
 | trim_error_mismatch | 1.5 C, 3 sigma | -3.96 C, set by the bow of the core | schematic | spread bench, 40 seeds at tt |
 | window_top, window_bottom | 10 %, 3 sigma | 10.6 % (fs), 10.2 % (sf) | schematic | window bench, 40 seeds at every corner |
 | buffer_stability | 60 deg | 70.2 deg (ff, 0 C) | schematic | loop bench, 0 and 70 C |
 | startup | 2000 us | 162 us (ss, 0 C) | schematic | startup bench, both supply orders |
-| power | 3 uW | analog share 1.85 uW at tt, 25 C; the logic share is not measured yet | schematic | power bench |
+| power | 3 uW | analog share 1.81 uW at tt, 25 C; the logic share is not measured yet | schematic | power bench at tt |
 | model_agreement, logic rows | | not built yet | | |
 
-The sensor alone falls by 0.59 mV/C at tt and 0.43 mV/C at sf (sensor bench, schematic). The noise sampled onto the array by sensor, buffer and top-plate switch is estimated at 63 uV rms at tt by `.noise` (noise bench, schematic). The bare core is shown below over temperature at the five corners (`make plots`, schematic).
+The sensor alone falls by 0.59 mV/C at tt and 0.43 mV/C at sf (sensor bench, schematic). The comparator, on the array's top plate at the chain's transient settings, trips at +110, +180 and +250 uV at 1.62, 1.8 and 1.98 V at tt and places every decision of a 10 uV grid in order, against a quarter code of 53 uV; that run took 0.17 s of wall time per simulated microsecond (comparator bench, schematic, `signoff sim signoff/elbtherm.toml comparator --corner tt --at vdd=1.62,1.8,1.98`). One corner of the chain takes about 3 minutes on one core. The noise sampled onto the array by sensor, buffer and top-plate switch is estimated at 63 uV rms at tt by `.noise` (noise bench, schematic). The bare core is shown below over temperature at the five corners (`make plots`, schematic).
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
@@ -46,7 +47,7 @@ On a fresh machine with the EDA tools of the build image, both commands install 
 | Command | What it does |
 |---|---|
 | `make chain` | runs the whole chain at tt over 0, 20, 35, 50 and 70 C and prints the codes and the trimmed error |
-| `make test` | runs pytest, the sensor and noise benches at every corner, and `signoff run` on each configuration in signoff/ |
+| `make test` | runs pytest, the sensor and noise benches at every corner, the comparator bench at every corner on 1.62, 1.8 and 1.98 V, and `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs what it uses and calls `make test`. `make sensor-candidates` repeats the bare-core sweep that chose the sensor devices.
 
@@ -86,7 +87,7 @@ The Makefile netlists each schematic with xschem into build/netlist/ and builds 
 
 ## Measurement
 
-The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`). Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
+The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. The comparator bench's post (`python3 -m elbtherm.runtime`) prints its wall time per simulated microsecond. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
 
 ## Documents
 

@@ -28,11 +28,13 @@ In the chain deck every transient after the first showed no conversion at all: D
 
 ## Run time of the chain
 
-With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1, which doubled the number of time points of the chain (1616 against 743 in the first 60 us at tt). The chain and power decks set `.options xtrtol=7` and run with a 200 ns step so that the chain fits its run time. Block runs of the comparator later showed that these settings are too coarse for a latch that regenerates in about 1 ns: with 200 ns steps its decisions up to about 1 mV come out inverted, and xtrtol=7 makes this worse. A 20 ns maximum step with trtol left at 1 decided correctly to about 0.1 mV, but took about 6.5 minutes for one 287 us transient, so the seven transients of one corner would not fit. The chain figures below therefore do not yet measure the comparator, and the bench's step control and run time remain open.
+With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1, which doubled the number of time points of the chain (1616 against 743 in the first 60 us at tt). The first chain deck therefore ran seven 287 us transients with a 200 ns step and xtrtol=7; it took about 15 minutes a corner and its decisions were numerically wrong (the notes below give the causes). A 20 ns maximum step decided correctly but took about 6.5 minutes for one of those transients.
+
+The chain now follows the revised plan: two conversions after a reset inside B9 only at 70 C, and one conversion from tracking at 0, 20, 35 and 50 C and at 35 C on 1.62 V and 1.98 V. Each transient stops half a cycle into the next conversion (17.5 cycles, 35.5 for the reset run). Every bench that converts includes benches/transient.spice (reltol=1e-5, xtrtol=70, output step 200 ns, time step at most 50 ns). With these settings the chain took 3 min 3 s at tt on one core (`signoff sim signoff/elbtherm.toml chain --corner tt`, schematic); the other corners are in the README.
 
 ## Comparator decisions that do not repeat
 
-In the whole chain (`signoff run signoff/elbtherm.toml`, schematic) the two conversions that follow the reset inside B9 gave different codes at one temperature at every corner, for example 547 and 544 at tt and 20 C and 475 and 541 at ff and 50 C, so the chain post stops. A run at tt and 35 C that saved the analog nodes shows vbuf at 0.33493 V and the top plate at VREFN at the end of each sampling phase, the same to the last digit for both conversions. The difference therefore arises during the bit cycles and not in sampling. Two causes were found. The first version of the comparator kicked the floating top plate by 6.7 mV at 1.62 V and 8.9 mV at 1.98 V while the tap recovered in nanoseconds, its tail was never reset, so each decision remembered the one before, and its weak SR latch could rest at 1.6 V. The cell now holds its reference input on a sampled copy of the top plate (1025 units and the same wire load and switch), resets its tail while CLK is low and drives OUT from kit NAND gates. In block runs with a 2 ns step it decides to about 3 uV, with an offset change under 6 uV from 1.62 to 1.98 V. The second cause is the chain deck's time step, described above. With a 20 ns step the chain gave 506 and 506 at tt and 35 C on 1.62, 1.8 and 1.98 V. The copied reference costs a second 6.3 pF array, about 13% more energy per decision and 25.7 uV of kT/C noise, and it departs from the plan, which had rejected a sampled reference for that noise.
+In the whole chain (`signoff run signoff/elbtherm.toml`, schematic) the two conversions that follow the reset inside B9 gave different codes at one temperature at every corner, for example 547 and 544 at tt and 20 C and 475 and 541 at ff and 50 C, so the chain post stops. A run at tt and 35 C that saved the analog nodes shows vbuf at 0.33493 V and the top plate at VREFN at the end of each sampling phase, the same to the last digit for both conversions. The difference therefore arises during the bit cycles and not in sampling. Two causes were found. The first version of the comparator kicked the floating top plate by 6.7 mV at 1.62 V and 8.9 mV at 1.98 V while the tap recovered in nanoseconds, its tail was never reset, so each decision remembered the one before, and its weak SR latch could rest at 1.6 V. The cell now holds its reference input on a sampled copy of the top plate (1025 units and the same wire load and switch), resets its tail while CLK is low and drives OUT from kit NAND gates. In block runs with a 2 ns step it decides to about 3 uV, with an offset change under 6 uV from 1.62 to 1.98 V. The second cause is the chain deck's time step and tolerance, described below. With a 20 ns step the chain gave 506 and 506 at tt and 35 C on 1.62, 1.8 and 1.98 V, and with the present settings the two codes after the reset at 70 C are 398 and 398 at tt. The copied reference costs a second 6.3 pF array, about 13% more energy per decision and 25.7 uV of kT/C noise, and it departs from the plan, which had rejected a sampled reference for that noise.
 
 ## Buffer gain with a plain mirror
 
@@ -45,3 +47,27 @@ The DAC's break-before-make chains were first tried with sky130_fd_sc_hd__dlygat
 ## MIM unit below the layout generator's minimum
 
 The DAC unit is 1.6 um by 1.6 um, which the drawing rules allow (1 um), but Magic's MIM generator stops at 2 um. The array and the comparator's copy of it will have to be drawn by hand or the unit raised to 2 um (9.2 fF, a 9.5 pF array), which changes settling, noise and power. This is open until the layout is drawn.
+
+## Newton tolerance and the floating top plate
+
+During the bit cycles the top plate and the comparator's held reference float on about 6.3 pF each. In runs of the DAC with the comparator (the set-up of the comparator bench, tt, schematic) with ngspice's default reltol=1e-3, and also with 1e-4 and 3e-5, the charge on these nodes drifted by a few hundred uV over a conversion, and decisions of 120 to 300 uV came out inverted whatever the step (a 1 us and a 20 ns maximum gave the same). With reltol=1e-5 every decision came out right. A larger xtrtol (700) changed nothing, and method=gear was slower. xtrtol=70 with reltol=1e-5 keeps the count of time points near that of the first deck (about 6200 points for 150 us).
+
+## Operating point at 70 C under KLU
+
+With KLU and reltol=1e-5 the operating point of the chain at 70 C failed: gmin and source stepping did not converge, and ngspice went on from a transient operating point, which was slow and left the latch metastable. The Sparse solver converges there (vbuf 0.30888 V at tt, 70 C), so the benches keep it although KLU was about 15 % faster. The chain post now fails when the deck's log shows that a transient operating point was started.
+
+## Latch regeneration inside one time step
+
+The comparator integrates for about 0.6 us after cmp_clk rises and then regenerates. With steps of up to 200 ns the regeneration fell into one or two steps, and at tt, 35 C and 1.98 V the MSB was kept although the top plate lay 0.93 mV above the reference, so the chain read 529 against 505. The comparator bench at the same supply and settings decided correctly to 10 uV, so it did not catch this case. One conversion at tt, 35 C and 1.98 V, run by hand from the chain's deck with only the step changed (schematic): a maximum step of 200 ns gave 529 (19 s), 100 ns gave 503 (20 s), 50 ns gave 505 (23 s) and 20 ns gave 505 (33 s); xtrtol of 7 or 1 in place of 70 at 200 ns also gave 505 (31 s and 50 s). At 1.8 V the 50 ns and 20 ns runs both gave 506 (22 s and 32 s). Every bench that converts now caps the step at 50 ns.
+
+## Logic outputs held over from the previous transient
+
+After the chain was changed to one conversion from tracking, the runs at 20, 35 and 50 C read 1023, 1008 and 940 at tt. In every transient after the first the array never sampled: the sample outputs of the logic stayed low from the start until the first DONE. The Verilator shim that ngspice's vlnggen compiles into the logic model keeps the outputs that it last reported in a static table and reports only changes, while ngspice sets every d_cosim output to 0 at the start of each transient. An output that is high after reset (sample and sample_top) and was high at the end of the previous transient is therefore never reported. The chain deck now ends every transient half a cycle into the next conversion, where both are low, and the chain post fails a run whose sample output never rose before its first DONE.
+
+## Comparator trip point
+
+The comparator bench puts the DAC and comparator through sample and MSB decisions with vin stepped in 150 uV and then 10 uV steps. At tt it trips at +110, +180 and +250 uV at 1.62, 1.8 and 1.98 V, with every decision on the 10 uV grid in order (resolved_uv = 10). A chain run at tt, 35 C and 1.98 V that saved the comparator's nodes shows both inputs kicked up when the tail turns on, the held reference by 10 mV and the top plate by 16 mV; the held reference recovers through its own switch, while the top plate recovers through the array's bottom plates on the 10 kOhm taps (about 63 ns), and the difference during integration sets the trip point. A constant trip point is removed by the trim, but the 140 uV that it moves over the supply range is about 0.66 code and counts in the readings at 1.62 and 1.98 V.
+
+## Break-before-make chains longer than needed
+
+The first DAC drivers delayed each step of break-before-make with 12 clkdlybuf4s50_1 cells (3.0 ns at ff, 3.9 ns at tt) and gave every bit a delay cell loaded with a 4 um by 4 um MIM, which added many fast nodes to every transient of the chain. Three cells a chain are enough: in a run of the drivers alone at each corner (schematic, threshold 0.4 V) the vin switches open 0.84 ns (ff), 1.08 ns (tt), 1.34 ns (fs), 1.50 ns (sf) and 1.67 ns (ss) after the top switch, and the reference switches close 1.03 to 2.47 ns after the vin switches open. The per-bit delay cells are gone: each nor3 now takes the other switch's gate, so a switch closes one gate delay after the other opens.
