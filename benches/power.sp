@@ -32,7 +32,8 @@ cload_code0 code0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
 
-* The second conversion runs from 16 to 28 clock periods, with the first one before it.
+* Conversions repeat every 12 periods once the first has ended at 15, so the window from 16
+* to 28 periods holds one whole conversion in steady state.
 .include transient.spice
 
 .control
