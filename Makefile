@@ -23,13 +23,17 @@ deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # signoff runs a bench only for its rows, so the figure-only benches run here at every corner:
-# sensor and noise, and the comparator on both ends and the middle of the supply range
+# sensor and noise, and the comparator on both ends and the middle of the supply range.
+# sensor and noise go one corner a call, because signoff refuses a list of corners that set
+# vdd for the sensor deck, which has no VDD supply.
 comma := ,
 empty :=
 space := $(empty) $(empty)
 test: deps all
 	$(PYTHON) -m pytest -q tests
-	signoff sim signoff/elbtherm.toml sensor noise --corner $(subst $(space),$(comma),$(CORNERS)) -j 8 --out build/sim/figures
+	for corner in $(CORNERS); do \
+		signoff sim signoff/elbtherm.toml sensor noise --corner $$corner -j 2 --out build/sim/figures_$$corner || exit 1; \
+	done
 	signoff sim signoff/elbtherm.toml comparator --corner $(subst $(space),$(comma),$(CORNERS)) --at vdd=1.62,1.8,1.98 -j 8 --out build/sim/comparator
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

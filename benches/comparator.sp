@@ -55,11 +55,13 @@ let offsets = vector(24)
 let decisions = vector(24)
 let points = vector(2)
 
-* coarse pass, then a fine one around the trip point that it found
+* coarse pass, then a fine one around the trip point that it found. The coarse pass places
+* the trip point between two trials 150 uV apart, so the fine pass spans 165 uV in 15 uV steps.
+let fine_spacing = 15u
 let pass = 0
 let center = 0
 let spacing = 150u
-while pass < 2
+while pass lt 2
   alterparam center = $&center
   alterparam spacing = $&spacing
   reset
@@ -67,7 +69,7 @@ while pass < 2
   let points[pass] = length(time)
   let ones = 0
   let k = 0
-  while k < 12
+  while k lt 12
     let when = (2 * k + 2) * clock_period - 20n
     meas tran out_k find v(out) at=$&when
     let index = 12 * pass + k
@@ -77,7 +79,7 @@ while pass < 2
     let k = k + 1
   end
   let center = center + (6 - ones) * spacing
-  let spacing = 10u
+  let spacing = fine_spacing
   let pass = pass + 1
 end
 
@@ -85,7 +87,7 @@ end
 let highest_low = -1
 let lowest_high = 1
 let k = 0
-while k < 24
+while k lt 24
   if decisions[k] gt 0.5
     if offsets[k] lt lowest_high
       let lowest_high = offsets[k]
@@ -99,12 +101,12 @@ while k < 24
 end
 let fine_ones = 0
 let k = 12
-while k < 24
+while k lt 24
   let fine_ones = fine_ones + decisions[k]
   let k = k + 1
 end
 let trip_uv = 1e6 * center
-let resolved_uv = 1e6 * (10u + (highest_low - lowest_high) * (highest_low gt lowest_high))
+let resolved_uv = 1e6 * (fine_spacing + (highest_low - lowest_high) * (highest_low gt lowest_high))
 if fine_ones lt 1
   let resolved_uv = 1e6
 end

@@ -71,3 +71,7 @@ The comparator bench puts the DAC and comparator through sample and MSB decision
 ## Break-before-make chains longer than needed
 
 The first DAC drivers delayed each step of break-before-make with 12 clkdlybuf4s50_1 cells (3.0 ns at ff, 3.9 ns at tt) and gave every bit a delay cell loaded with a 4 um by 4 um MIM, which added many fast nodes to every transient of the chain. Three cells a chain are enough: in a run of the drivers alone at each corner (schematic, threshold 0.4 V) the vin switches open 0.84 ns (ff), 1.08 ns (tt), 1.34 ns (fs), 1.50 ns (sf) and 1.67 ns (ss) after the top switch, and the reference switches close 1.03 to 2.47 ns after the vin switches open. The per-bit delay cells are gone: each nor3 now takes the other switch's gate, so a switch closes one gate delay after the other opens.
+
+## Fine pass of the comparator bench narrower than the coarse step
+
+The comparator bench first stepped its fine pass by 10 uV, 110 uV in all, around the trip point that the coarse pass placed between two trials 150 uV apart. At ss and 1.62 V the trip point lay 60 to 75 uV from the centre, so every fine trial fell on one side and the bench printed resolved_uv = 1e6 (`signoff sim signoff/elbtherm.toml comparator --corner ss,ff --at vdd=1.62,1.98`, schematic). The fine pass now steps by 15 uV and spans 165 uV; the same case then gave a trip point of +60 uV with every decision in order.
