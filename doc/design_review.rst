@@ -144,5 +144,5 @@ Review of the revised plan
    * - 18
      - A fine step everywhere does not fit the chain in CI: over 30 minutes for one corner.
      - serious
-     - Two conversions after the reset only at 70 C, one from tracking elsewhere, every transient stopped half a cycle into the next conversion, steps of at most 50 ns with reltol=1e-5 (see the design notes). The comparator bench prints its wall time per simulated microsecond. The chain took 3 min 3 s at tt on one core.
+     - Two conversions after the reset only at 70 C, one from tracking elsewhere, every transient stopped half a cycle into the next conversion, steps of at most 50 ns with reltol=1e-5 (see the design notes). The comparator bench prints its wall time per simulated microsecond. The chain took 3 min 3 s at tt on one core, and the whole of ``.ci/run`` 6 min 24 s on 8 cores.
      - ``comparator`` bench in the test command (``seconds_per_us``); rows ``converts_typical``, ``converts``; CI time

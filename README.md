@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | power | 3 uW | analog share 1.81 uW at tt, 25 C; the logic share is not measured yet | schematic | power bench at tt |
 | model_agreement, logic rows | | not built yet | | |
 
-The sensor alone falls by 0.59 mV/C at tt and 0.43 mV/C at sf (sensor bench, schematic). The comparator, on the array's top plate at the chain's transient settings, trips at +110, +180 and +250 uV at 1.62, 1.8 and 1.98 V at tt and placed every decision of a 10 uV grid in order, against a quarter code of 53 uV; that run took 0.17 s of wall time per simulated microsecond (comparator bench, schematic, `signoff sim signoff/elbtherm.toml comparator --corner tt --at vdd=1.62,1.8,1.98`). One corner of the chain takes about 3 minutes on one core. The noise sampled onto the array by sensor, buffer and top-plate switch is estimated at 63 uV rms at tt by `.noise` (noise bench, schematic). The bare core is shown below over temperature at the five corners (`make plots`, schematic).
+The sensor alone falls by 0.59 mV/C at tt and 0.43 mV/C at sf (sensor bench, schematic). The comparator, on the array's top plate at the chain's transient settings, trips at +105, +180 and +255 uV at 1.62, 1.8 and 1.98 V at tt, and between +60 uV (ss and sf, 1.62 V) and +435 uV (ff and fs, 1.98 V) over the corners; at every corner and supply it placed every decision of a 15 uV grid in order, against a quarter code of 53 uV, at 0.16 to 0.21 s of wall time per simulated microsecond with eight runs sharing the machine (comparator bench, schematic, `make test` in the CI run on a clean clone). One corner of the chain takes about 3 minutes on one core, and the whole of `.ci/run` took 6 min 24 s on 8 cores. The noise sampled onto the array by sensor, buffer and top-plate switch is estimated at 63 uV rms at tt by `.noise` (noise bench, schematic). The bare core is shown below over temperature at the five corners (`make plots`, schematic).
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 

@@ -30,7 +30,7 @@ In the chain deck every transient after the first showed no conversion at all: D
 
 With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1, which doubled the number of time points of the chain (1616 against 743 in the first 60 us at tt). The first chain deck therefore ran seven 287 us transients with a 200 ns step and xtrtol=7; it took about 15 minutes a corner and its decisions were numerically wrong (the notes below give the causes). A 20 ns maximum step decided correctly but took about 6.5 minutes for one of those transients.
 
-The chain now follows the revised plan: two conversions after a reset inside B9 only at 70 C, and one conversion from tracking at 0, 20, 35 and 50 C and at 35 C on 1.62 V and 1.98 V. Each transient stops half a cycle into the next conversion (17.5 cycles, 35.5 for the reset run). Every bench that converts includes benches/transient.spice (reltol=1e-5, xtrtol=70, output step 200 ns, time step at most 50 ns). With these settings the chain took 3 min 3 s at tt on one core (`signoff sim signoff/elbtherm.toml chain --corner tt`, schematic); the other corners are in the README.
+The chain now follows the revised plan: two conversions after a reset inside B9 only at 70 C, and one conversion from tracking at 0, 20, 35 and 50 C and at 35 C on 1.62 V and 1.98 V. Each transient stops half a cycle into the next conversion (17.5 cycles, 35.5 for the reset run). Every bench that converts includes benches/transient.spice (reltol=1e-5, xtrtol=70, output step 200 ns, time step at most 50 ns). With these settings the chain took 3 min 3 s at tt on one core (`signoff sim signoff/elbtherm.toml chain --corner tt`, schematic); ss, ff, sf and fs took 2 min 59 s to 3 min 9 s each, run the same way.
 
 ## Comparator decisions that do not repeat
 
@@ -66,7 +66,7 @@ After the chain was changed to one conversion from tracking, the runs at 20, 35 
 
 ## Comparator trip point
 
-The comparator bench puts the DAC and comparator through sample and MSB decisions with vin stepped in 150 uV and then 10 uV steps. At tt it trips at +110, +180 and +250 uV at 1.62, 1.8 and 1.98 V, with every decision on the 10 uV grid in order (resolved_uv = 10). A chain run at tt, 35 C and 1.98 V that saved the comparator's nodes shows both inputs kicked up when the tail turns on, the held reference by 10 mV and the top plate by 16 mV; the held reference recovers through its own switch, while the top plate recovers through the array's bottom plates on the 10 kOhm taps (about 63 ns), and the difference during integration sets the trip point. A constant trip point is removed by the trim, but the 140 uV that it moves over the supply range is about 0.66 code and counts in the readings at 1.62 and 1.98 V.
+The comparator bench puts the DAC and comparator through sample and MSB decisions with vin stepped in 150 uV and then 15 uV steps. In the CI run on a clean clone (`make test`, schematic) it trips at +105, +180 and +255 uV at 1.62, 1.8 and 1.98 V at tt, from +60 uV (ss and sf, 1.62 V) to +435 uV (ff and fs, 1.98 V) over the corners, with every decision on the 15 uV grid in order everywhere (resolved_uv = 15). A chain run at tt, 35 C and 1.98 V that saved the comparator's nodes shows both inputs kicked up when the tail turns on, the held reference by 10 mV and the top plate by 16 mV; the held reference recovers through its own switch, while the top plate recovers through the array's bottom plates on the 10 kOhm taps (about 63 ns), and the difference during integration sets the trip point. A constant trip point is removed by the trim, but it moves over the supply range by 150 uV at tt and 240 uV at ff and fs, about 0.7 and 1.1 codes, and that counts in the readings at 1.62 and 1.98 V.
 
 ## Break-before-make chains longer than needed
 
