@@ -61,10 +61,22 @@ def test_rising_code_is_counted(tmp_path):
     assert chain.figures(tmp_path)["falling_steps"] == 0
 
 
-def test_codes_after_reset_that_disagree_fail(tmp_path):
+# one run of a good sweep replaced by a faulty one, and the words the post must fail with
+FAULTY_RUNS = [
+    ("chain_70c_reset.raw", dict(codes=[200, 202]), "differ by more than one"),
+    ("chain_70c_reset.raw", dict(codes=[200]), "1 conversions finished, 2 expected"),
+    ("chain_35c.raw", dict(codes=[550, 550]), "2 conversions finished, 1 expected"),
+    ("chain_70c.raw", dict(codes=[200]), "second run at 70 C"),
+    ("chain_70c_reset.raw", dict(codes=[200, 200], valid_from=1), "valid"),
+    ("chain_35c.raw", dict(codes=[ramp_code(35)], tracks=False), "never tracked"),
+]
+
+
+@pytest.mark.parametrize("name, record, words", FAULTY_RUNS)
+def test_faulty_run_fails(tmp_path, name, record, words):
     write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([200, 202]))
-    with pytest.raises(chain.ChainError, match="differ by more than one"):
+    write_raw(tmp_path / name, conversion_record(**record))
+    with pytest.raises(chain.ChainError, match=words):
         chain.figures(tmp_path)
 
 
@@ -74,34 +86,6 @@ def test_codes_after_reset_one_apart_pass_with_the_first(tmp_path):
     assert chain.figures(tmp_path)["code_70c"] == 201
     write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([199, 200]))
     assert chain.figures(tmp_path)["code_70c"] == 199
-
-
-def test_reset_run_with_one_conversion_fails(tmp_path):
-    write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([200]))
-    with pytest.raises(chain.ChainError, match="1 conversions finished, 2 expected"):
-        chain.figures(tmp_path)
-
-
-def test_tracking_run_with_two_conversions_fails(tmp_path):
-    write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_35c.raw", conversion_record([550, 550]))
-    with pytest.raises(chain.ChainError, match="2 conversions finished, 1 expected"):
-        chain.figures(tmp_path)
-
-
-def test_two_runs_at_one_point_fail(tmp_path):
-    write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_70c.raw", conversion_record([200]))
-    with pytest.raises(chain.ChainError, match="second run at 70 C"):
-        chain.figures(tmp_path)
-
-
-def test_done_without_valid_fails(tmp_path):
-    write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([200, 200], valid_from=1))
-    with pytest.raises(chain.ChainError, match="valid"):
-        chain.figures(tmp_path)
 
 
 def test_missing_temperature_fails(tmp_path):
@@ -138,13 +122,6 @@ def test_main_fails_on_garbled_file_and_prints_figures_otherwise(tmp_path, capsy
     assert "falling_steps = 4" in printed and "resolution_c = 0.1" in printed
     (tmp_path / "chain_20c.raw").write_bytes(b"garbage")
     assert chain.main([str(tmp_path)]) == 1
-
-
-def test_run_whose_array_never_tracked_fails(tmp_path):
-    write_sweep(tmp_path)
-    write_raw(tmp_path / "chain_35c.raw", conversion_record([ramp_code(35)], tracks=False))
-    with pytest.raises(chain.ChainError, match="never tracked"):
-        chain.figures(tmp_path)
 
 
 def test_failed_operating_point_in_the_log_fails(tmp_path):
