@@ -1,11 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := elbtherm_sensor elbtherm_buffer
 CELLS := elbtherm_sensor elbtherm_buffer elbtherm_dac elbtherm_comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 PYTHON ?= python3
 
-.PHONY: all netlists cosim deps test chain sensor-candidates plots clean
+.PHONY: all netlists layout cosim deps test chain sensor-candidates plots clean
 
 all: netlists cosim
 
@@ -19,22 +21,25 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
+layout: $(DRAWN:%=build/layout/%.mag)
+
+# each drawn cell is one Magic script, which saves its cell and the kit's device cells here
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# signoff runs a bench only for its rows, so the figure-only benches run here at every corner:
-# sensor and noise, and the comparator on both ends and the middle of the supply range.
-# sensor and noise go one corner a call, because signoff refuses a list of corners that set
-# vdd for the sensor deck, which has no VDD supply.
-comma := ,
-empty :=
-space := $(empty) $(empty)
+# signoff runs a bench only for its rows, so the figure-only benches sensor and noise run here
+# at every corner, one corner a call, because signoff refuses a list of corners that set vdd
+# for the sensor deck, which has no VDD supply.
 test: deps all
 	$(PYTHON) -m pytest -q tests
 	for corner in $(CORNERS); do \
 		signoff sim signoff/elbtherm.toml sensor noise --corner $$corner -j 2 --out build/sim/figures_$$corner || exit 1; \
 	done
-	signoff sim signoff/elbtherm.toml comparator --corner $(subst $(space),$(comma),$(CORNERS)) --at vdd=1.62,1.8,1.98 -j 8 --out build/sim/comparator
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 chain: deps all

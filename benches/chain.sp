@@ -47,7 +47,7 @@ cload_valid valid 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
+save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 * Each run ends half a cycle into the bit cycles of the next conversion, where the array's
 * sample switches are open. The Verilator shim keeps the last reported outputs from one
 * transient to the next and reports only changes, while ngspice starts each transient with
@@ -61,7 +61,7 @@ let reset_stop = 35.5 * clock_period
 foreach temperature 0 20 35 50
   option temp=$temperature
   tran $&tran_step $&tracking_stop 0 $&tran_max
-  write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
+    write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 end
 
 * at 70 C, where the array settles slowest, two conversions after the reset inside B9
@@ -69,7 +69,7 @@ alterparam second_reset=5.25
 reset
 option temp=70
 tran $&tran_step $&reset_stop 0 $&tran_max
-write chain_70c_reset.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
+write chain_70c_reset.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 
 * 35 C on both ends of the supply range, read against the trim on the corner's own supply
 alterparam second_reset=100
@@ -77,11 +77,11 @@ alterparam vdd=1.62
 reset
 option temp=35
 tran $&tran_step $&tracking_stop 0 $&tran_max
-write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
+write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 
 alterparam vdd=1.98
 reset
 option temp=35
 tran $&tran_step $&tracking_stop 0 $&tran_max
-write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.sample_d)
+write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 .endc

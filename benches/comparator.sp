@@ -114,7 +114,8 @@ if fine_ones gt 11
   let resolved_uv = 1e6
 end
 let quarter_code_uv = 1e6 * quarter_code
+let resolved_lsb = resolved_uv / (4 * quarter_code_uv)
 let simulated_us = 2e6 * stop
 let points_per_us = (points[0] + points[1]) / simulated_us
-print trip_uv resolved_uv quarter_code_uv points_per_us simulated_us
+print trip_uv resolved_uv resolved_lsb quarter_code_uv points_per_us simulated_us
 .endc

@@ -33,5 +33,10 @@ let window = op1.v(vrefp) - op1.v(vrefn)
 let top_margin_pct = 100 * (op1.v(vrefp) - vbuf_0c) / window
 let bottom_margin_pct = 100 * (vbuf_70c - op4.v(vrefn)) / window
 let trim_error_35c_c = 70 * (vbuf_35c - vbuf_0c) / (vbuf_70c - vbuf_0c) - 35
+
+* buffer share of the bow
+let vctat_trim_error_35c_c = 70 * (op3.v(vctat) - op1.v(vctat)) / (op4.v(vctat) - op1.v(vctat)) - 35
+let buffer_bow_35c_c = trim_error_35c_c - vctat_trim_error_35c_c
 print vbuf_0c vbuf_25c_mv vbuf_35c vbuf_70c top_margin_pct bottom_margin_pct trim_error_35c_c
+print vctat_trim_error_35c_c buffer_bow_35c_c
 .endc

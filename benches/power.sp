@@ -1,8 +1,13 @@
-elbtherm analog power over one conversion in back-to-back operation
+elbtherm analog power by block over one conversion in back-to-back operation
 .include ../design/params.spice
 .include ../design/elbtherm.spice
 
+* one supply for each block, and one for the bench's own drivers
 vdd vdd 0 {vdd}
+vdd_buffer vdd_buffer 0 {vdd}
+vdd_dac vdd_dac 0 {vdd}
+vdd_comparator vdd_comparator 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
 vsens vsens 0 {vsens}
 vrefp_tap refp_ladder 0 {vrefp_level}
 rrefp_tap refp_ladder vrefp 10k
@@ -18,7 +23,7 @@ xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done valid elbtherm
+xdut vdd_buffer vdd_dac vdd_comparator vdd_logic 0 vsens vrefp vrefn ibias clk start rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done valid elbtherm_core
 cload_code9 code9 0 10f
 cload_code8 code8 0 10f
 cload_code7 code7 0 10f
@@ -38,16 +43,32 @@ cload_valid valid 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(vsens) v(vrefp) v(vrefn) i(vdd) i(vsens) i(vrefp_tap) i(vrefn_tap)
+save v(vsens) v(vrefp) v(vrefn) v(vdd_buffer) v(vdd_dac) v(vdd_comparator) v(vdd_logic)
+save i(vsens) i(vrefp_tap) i(vrefn_tap) i(vdd_buffer) i(vdd_dac) i(vdd_comparator) i(vdd_logic)
 let stop = 28.8 * clock_period
 tran $&tran_step $&stop 0 $&tran_max
 let window_start = 16 * clock_period
 let window_stop = 28 * clock_period
+
+* block powers
+* The DAC's share holds the charge that the taps deliver, though VREFN also refreshes the
+* comparator's reference copy, because the two share the tap inside the product.
 let sensor_power = -v(vsens) * i(vsens)
-let supply_w = -v(vdd) * i(vdd) + sensor_power - v(vrefp) * i(vrefp_tap) - v(vrefn) * i(vrefn_tap)
-meas tran analog_w avg supply_w from=$&window_start to=$&window_stop
+let buffer_power = -v(vdd_buffer) * i(vdd_buffer)
+let dac_power = -v(vdd_dac) * i(vdd_dac) - v(vrefp) * i(vrefp_tap) - v(vrefn) * i(vrefn_tap)
+let comparator_power = -v(vdd_comparator) * i(vdd_comparator)
+let interface_power = -v(vdd_logic) * i(vdd_logic)
 meas tran sensor_w avg sensor_power from=$&window_start to=$&window_stop
-let analog_uw = 1e6 * analog_w
+meas tran buffer_w avg buffer_power from=$&window_start to=$&window_stop
+meas tran dac_w avg dac_power from=$&window_start to=$&window_stop
+meas tran comparator_w avg comparator_power from=$&window_start to=$&window_stop
+meas tran interface_w avg interface_power from=$&window_start to=$&window_stop
+
 let sensor_uw = 1e6 * sensor_w
-print analog_uw sensor_uw
+let buffer_uw = 1e6 * buffer_w
+let dac_uw = 1e6 * dac_w
+let comparator_uw = 1e6 * comparator_w
+let interface_uw = 1e6 * interface_w
+let analog_uw = sensor_uw + buffer_uw + dac_uw + comparator_uw + interface_uw
+print analog_uw sensor_uw buffer_uw dac_uw comparator_uw interface_uw
 .endc

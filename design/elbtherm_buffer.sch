@@ -4,21 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {ibias diode, vsg about 0.7 v at 100 na} 70 -538 0 0 0.25 0.25 {}
+T {ibias diode, vsg about 0.6 v at 100 na} 70 -538 0 0 0.25 0.25 {}
 T {tail unit, five for 500 na} 520 -538 0 0 0.25 0.25 {}
 T {tail unit} 970 -538 0 0 0.25 0.25 {}
 T {tail unit} 1420 -538 0 0 0.25 0.25 {}
 T {tail unit} 1870 -538 0 0 0.25 0.25 {}
 T {tail unit} 2320 -538 0 0 0.25 0.25 {}
-T {lvt for headroom at vin 0.65 v, 320 um2 for offset} 70 -138 0 0 0.25 0.25 {}
+T {64/1 on 4 um fingers for weak inversion, offset sigma about 1 mv} 70 -138 0 0 0.25 0.25 {}
 T {matches mp1, gate on vout for the follower} 520 -138 0 0 0.25 0.25 {}
-T {pair bodies on vdd raise vsg, so mp1 stays saturated at vin 0.25 v} 0 -40 0 0 0.25 0.25 {}
-T {wide lvt top of the self-cascode} 70 262 0 0 0.25 0.25 {}
+T {pfet_01v8, not lvt: an lvt pair leaves mp1 near triode at vin 0.15 v, fs and 70 c} 0 -60 0 0 0.25 0.25 {}
+T {pair well on tail drops the body effect, so the tail stays saturated at vin 0.5 v on 1.62 v} 0 -35 0 0 0.25 0.25 {}
+T {weak inversion, so mn2 stays saturated down to vout 0.12 v (4 ut at 70 c)} 70 262 0 0 0.25 0.25 {}
 T {matches mn1} 520 262 0 0 0.25 0.25 {}
-T {long bottom for gain at vout 0.25 v} 70 562 0 0 0.25 0.25 {}
-T {matches mn3} 520 562 0 0 0.25 0.25 {}
-T {a plain long mirror keeps about 20 nanosiemens of gds at 0.25 v in these models, hence the self-cascode} 0 680 0 0 0.25 0.25 {}
-T {1 pf, stable with the dac off} 1030 280 0 0 0.25 0.25 {}
+T {1 pf, stable with the dac released} 1030 262 0 0 0.25 0.25 {}
 N 20 -520 20 -490 {lab=IBIAS}
 N -20 -550 -60 -550 {lab=IBIAS}
 N 20 -580 20 -610 {lab=VDD}
@@ -46,27 +44,19 @@ N 2270 -550 2310 -550 {lab=VDD}
 N 20 -120 20 -90 {lab=mirror}
 N -20 -150 -60 -150 {lab=VIN}
 N 20 -180 20 -210 {lab=tail}
-N 20 -150 60 -150 {lab=VDD}
+N 20 -150 60 -150 {lab=tail}
 N 470 -120 470 -90 {lab=VOUT}
 N 430 -150 390 -150 {lab=VOUT}
 N 470 -180 470 -210 {lab=tail}
-N 470 -150 510 -150 {lab=VDD}
+N 470 -150 510 -150 {lab=tail}
 N 20 220 20 190 {lab=mirror}
 N -20 250 -60 250 {lab=mirror}
-N 20 280 20 310 {lab=mirror_low}
+N 20 280 20 310 {lab=VSS}
 N 20 250 60 250 {lab=VSS}
 N 470 220 470 190 {lab=VOUT}
 N 430 250 390 250 {lab=mirror}
-N 470 280 470 310 {lab=output_low}
+N 470 280 470 310 {lab=VSS}
 N 470 250 510 250 {lab=VSS}
-N 20 520 20 490 {lab=mirror_low}
-N -20 550 -60 550 {lab=mirror}
-N 20 580 20 610 {lab=VSS}
-N 20 550 60 550 {lab=VSS}
-N 470 520 470 490 {lab=output_low}
-N 430 550 390 550 {lab=mirror}
-N 470 580 470 610 {lab=VSS}
-N 470 550 510 550 {lab=VSS}
 N 1000 220 1000 190 {lab=VOUT}
 N 1000 280 1000 310 {lab=VSS}
 C {devices/iopin.sym} -700 -860 0 0 {name=p1 lab=VDD sim_pinnumber=1}
@@ -185,11 +175,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l25 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -60 -150 0 0 {name=l26 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l27 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 60 -150 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MP1
-L=8
-W=40
-nf=4
+C {devices/lab_pin.sym} 60 -150 0 1 {name=l28 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1
+L=1
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -197,17 +187,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 -90 0 1 {name=l29 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 390 -150 0 0 {name=l30 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 470 -210 0 1 {name=l31 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 510 -150 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -150 0 0 {name=MP2
-L=8
-W=40
-nf=4
+C {devices/lab_pin.sym} 510 -150 0 1 {name=l32 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -150 0 0 {name=MP2
+L=1
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,17 +205,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 190 0 1 {name=l33 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -60 250 0 0 {name=l34 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 20 310 0 1 {name=l35 sig_type=std_logic lab=mirror_low}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 60 250 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MN1
-L=2
-W=12
-nf=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN1
+L=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,35 +223,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 190 0 1 {name=l37 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 390 250 0 0 {name=l38 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 470 310 0 1 {name=l39 sig_type=std_logic lab=output_low}
+C {devices/lab_pin.sym} 470 310 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 510 250 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 250 0 0 {name=MN2
-L=2
-W=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l41 sig_type=std_logic lab=mirror_low}
-C {devices/lab_pin.sym} -60 550 0 0 {name=l42 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 20 610 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 60 550 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MN3
-L=12
-W=12
-nf=1
+C {sky130_fd_pr/nfet_01v8.sym} 450 250 0 0 {name=MN2
+L=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -272,24 +244,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 490 0 1 {name=l45 sig_type=std_logic lab=output_low}
-C {devices/lab_pin.sym} 390 550 0 0 {name=l46 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 470 610 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 510 550 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 550 0 0 {name=MN4
-L=12
-W=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 190 0 1 {name=l49 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1000 310 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 190 0 1 {name=l41 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1000 310 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 250 0 0 {name=CL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}

@@ -18,7 +18,7 @@ from .raw import RawFileError, read_raw
 from .trim import TrimError, falling_steps, resolution, trimmed_errors, worst
 
 BITS = [f"v(code{bit})" for bit in range(9, -1, -1)]
-SAMPLE = "v(xdut.sample_d)"
+SAMPLE = "v(xdut.xcore.sample_d)"
 LOG = "run.log"
 # ngspice's words when gmin and source stepping have failed and the run goes on from a transient
 # operating point (a failed gmin stepping alone is followed by the next method)

@@ -39,7 +39,7 @@ def conversion_record(codes, valid_from=0, step=PERIOD / 40, tracks=True):
             valid[after] = VDD
     sample = np.where(time < 2 * PERIOD, VDD if tracks else 0.0, 0.0)
     traces = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(done)": done, "v(valid)": valid}
-    traces["v(xdut.sample_d)"] = sample
+    traces["v(xdut.xcore.sample_d)"] = sample
     traces |= {f"v(code{bit})": bits[bit] for bit in range(9, -1, -1)}
     return traces
 
