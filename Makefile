@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 PYTHON ?= python3
 
-.PHONY: all netlists layout cosim deps test chain sensor-candidates plots clean
+.PHONY: all netlists layout cosim deps test crossings chain sensor-candidates plots clean
 
 all: netlists cosim
 
@@ -35,12 +35,19 @@ deps:
 # signoff runs a bench only for its rows, so the figure-only benches sensor and noise run here
 # at every corner, one corner a call, because signoff refuses a list of corners that set vdd
 # for the sensor deck, which has no VDD supply.
-test: deps all
+test: deps all layout
 	$(PYTHON) -m pytest -q tests
 	for corner in $(CORNERS); do \
 		signoff sim signoff/elbtherm.toml sensor noise --corner $$corner -j 2 --out build/sim/figures_$$corner || exit 1; \
 	done
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# crossings of the ranges that the five corners leave out, run once before the corners count as closed
+CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_high_rc,ss_hot_high_rc
+crossings: deps all
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml sensor comparator loop startup window chain --corner $(CROSSINGS) -j 4 \
+		--out build/crossings > build/crossings/summary.txt 2>&1; status=$$?; cat build/crossings/summary.txt; exit $$status
 
 chain: deps all
 	signoff sim signoff/elbtherm.toml chain --corner tt

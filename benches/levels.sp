@@ -13,7 +13,6 @@ rbias ibias 0 50meg
 xsensor vsens 0 vctat elbtherm_sensor
 xbuffer vdd 0 ibias vctat vbuf elbtherm_buffer
 xdac vdd 0 vbuf vrefp vrefn top vdd vdd 0 0 0 0 0 0 0 0 0 0 elbtherm_dac
-xwire_vctat vctat 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xwire_vbuf vbuf 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 
 .control

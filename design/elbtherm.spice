@@ -11,8 +11,7 @@ xbuffer VDD_BUFFER VSS IBIAS vctat vbuf elbtherm_buffer
 xdac VDD_DAC VSS vbuf VREFP VREFN top sample_d sample_top_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d elbtherm_dac
 xcomparator VDD_COMPARATOR VSS VREFN top cmp_clk_d cmp_out elbtherm_comparator
 
-* estimated wire loads, about 9 fF each
-xwire_vctat vctat VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+* estimated wire loads of the routes to blocks not drawn yet, about 9 fF each
 xwire_vbuf vbuf VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xwire_refn VREFN VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xwire_refp VREFP VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield

@@ -8,7 +8,31 @@ A diode-connected PMOS on a diode-connected NMOS of equal length rose with tempe
 
 ## Bow of the chosen core
 
-The chosen core is not straight. At tt its midpoint lies 2.3 mV above the line through its 0 and 70 C levels at 35 C, so a two-point trim reads 3.9 C low there (`signoff sim signoff/elbtherm.toml window --corner tt --samples 0`, schematic: vbuf 0.35318 V at 0 C, 0.33493 V at 35 C, 0.31211 V at 70 C). The upper device runs in strong inversion, so the core current rises about sixfold from 0 to 70 C, and the gate voltage of the weak-inversion lower device follows the logarithm of that current. Every falling candidate in the sweep that keeps vctat above 0.25 V bows by 3.7 to 4.1 C. No fix is in place yet. The rows of trimmed error stand in signoff/pending with their figures.
+The chosen core is not straight. At tt its midpoint lies 2.3 mV above the line through its 0 and 70 C levels at 35 C, so a two-point trim reads 3.9 C low there (`signoff sim signoff/elbtherm.toml window --corner tt --samples 0`, schematic: vbuf 0.35318 V at 0 C, 0.33493 V at 35 C, 0.31211 V at 70 C). The upper device runs in strong inversion, so the core current rises about sixfold from 0 to 70 C, and the gate voltage of the weak-inversion lower device follows the logarithm of that current. Every falling candidate in the sweep that keeps vctat above 0.25 V bows by 3.7 to 4.1 C. The core was replaced by one whose two devices stay in weak inversion (next note). With it the chain reads within 1.05 C at tt and 1.40 C at its worst corner after the trim.
+
+## Weak-inversion core: start-up against level and bow
+
+No candidate of the bare-core sweep (`make sensor-candidates`, 3364 pairs of nfet_g5v0d10v5, nfet_01v8, nfet_01v8_lvt or nfet_05v0_nvt under pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt or pfet_g5v0d10v5, fingers 4 um wide) meets every target of the plan at once. Three keep gm/ID of both devices at 20 /V or more, bow by at most 0.3 C at tt and 1.0 C everywhere and stay above 0.15 V, but they pass at most 0.06 nA at ss and sf at 0 C and fall by at most 0.21 mV/C, which breaks the start-up and resolution rows. Thick-oxide lower devices of 4 um and longer fingers carry about 10 pA per pF of their own gate capacitance at ss and sf at 0 C, against the 55 pA/pF that settling within 2 ms needs, so none of them starts in time in a transient (6 ms and more with 1 pF of filter). The core is therefore nfet_01v8 1024/0.5 under pfet_01v8 32/8 with 2 pF of filter, which starts in 0.91 ms at ss and 0 C with the buffer and array (startup bench, schematic) and bows by 0.97 C at tt and 1.49 C at ss. Its level of 0.105 to 0.19 V lies below the plan's 0.15 V, and the pfet_01v8 flavour's own slope factor of about 1.8 holds its gm/ID at 17 /V at 70 C. The comparison is in the sensor description.
+
+## Input pair of the follower near triode at fs
+
+A pfet_01v8_lvt input pair has a source-gate voltage of only 0.33 to 0.45 V at 70 C. At fs with 0.155 V at the input only 0.19 V was left across the input device above the mirror's gate voltage, and the buffer's share of the bow rose to 0.16 C on a wide input and 0.43 C on a 0.43 mV/C input, against 0.02 to 0.04 C at the other corners (block runs with a linear input, schematic). The pair is now pfet_01v8, whose higher threshold leaves at least 0.42 V across it.
+
+## Tail squeezed at 1.62 V and 0 C
+
+A pfet_01v8 pair of 32/2 with its body on VDD needed about 1.0 V of source-gate voltage, which left 0.10 V across the tail at sf and 0 C with 0.5 V at the input and cut the tail current by about 20 %. The pair now sits in its own n-well tied to the tail, which removes the body effect, and is 64/1. The tail keeps at least 0.21 V and 566 nA everywhere.
+
+## Follower settling at ss, 70 C and high C
+
+A 200 mV step on the sampling array settles to 40 uV in 14.6 us at ss, 70 C and high C (11.2 us at tt), against the 12 us that the settling budget assumed (block run with the DAC as load, schematic). The kit's pfet_01v8 has a subthreshold slope factor near 1.9 at 70 C, which caps the pair's gm/ID at about 18 /V against about 9.9 pF of array, C_L and switches. A wider pair or another mirror size gained less than 0.5 us. It is left as it is because sampling lasts 16.7 us, and the chain's two codes after the reset at 70 C agree at every corner.
+
+## Mirror flavour of the follower
+
+An nfet_01v8_lvt mirror raised the buffer's offset sigma to 1.3 to 1.5 mV against 1.0 mV for nfet_01v8 of the same area, and doubled the curvature of its offset over temperature. The mirror is nfet_01v8.
+
+## Buffer's share of the bow at the core's low level
+
+The buffer's own share of the bow (vbuf's trimmed error at 35 C less vctat's) is 0.14 C at tt, 0.16 C at ss, 0.12 C at ff, 0.25 C at sf and 0.10 C at fs (window bench, nominal, schematic), above the 0.1 C of the plan. It has the opposite sign to the core's bow, so vbuf bows less than vctat. It grows where the core sits lowest (sf, 0.108 V at 70 C), because there the mirror's output device runs at about 4 U_T of drain voltage and loses part of its current. A plain five-transistor follower has no device to shift that level, and the locked rows hold with it, so it stays and counts in the curvature term of the error budget.
 
 ## Metal capacitor models of the kit do not load
 
@@ -38,7 +62,7 @@ In the whole chain (`signoff run signoff/elbtherm.toml`, schematic) the two conv
 
 ## Buffer gain with a plain mirror
 
-With a plain NMOS mirror the follower's open-loop gain stopped near 41 dB at VOUT = 0.25 V, whatever the mirror length (L = 8 um and 16 um gave the same), because a single device keeps about 20 nS of output conductance there in these models. The mirror is now a self-cascode (nfet_01v8_lvt 12/2 over nfet_01v8 12/12), which gives 47.1 to 48.8 dB over the corners in the block runs and 50 dB loop gain at tt in the loop bench.
+With a plain NMOS mirror the first follower's open-loop gain stopped near 41 dB at VOUT = 0.25 V, whatever the mirror length (L = 8 um and 16 um gave the same), because a single device keeps about 20 nS of output conductance there in these models. That follower then got a self-cascode mirror (nfet_01v8_lvt 12/2 over nfet_01v8 12/12). The five-transistor follower that replaced it has a plain nfet_01v8 64/4 mirror again, with a loop gain of 35.1 to 35.8 dB at 0.15 V (buffer_loop bench, extracted buffer). Its gain error is a near-constant scale that the two-point trim removes, and what is left of it shows in the buffer's share of the bow.
 
 ## Kit delay cell that fails at ss
 
@@ -75,3 +99,27 @@ The first DAC drivers delayed each step of break-before-make with 12 clkdlybuf4s
 ## Fine pass of the comparator bench narrower than the coarse step
 
 The comparator bench first stepped its fine pass by 10 uV, 110 uV in all, around the trip point that the coarse pass placed between two trials 150 uV apart. At ss and 1.62 V the trip point lay 60 to 75 uV from the centre, so every fine trial fell on one side and the bench printed resolved_uv = 1e6 (`signoff sim signoff/elbtherm.toml comparator --corner ss,ff --at vdd=1.62,1.98`, schematic). The fine pass now steps by 15 uV and spans 165 uV; the same case then gave a trip point of +60 uV with every decision in order.
+
+## Noise analysis in a deck with other AC sources
+
+`.noise` stops with "Noise input source ... has no AC value" unless its input source carries `ac 1`, while an `.ac` run adds up every AC source in the circuit. The noise deck keeps `ac 1` on its noise inputs and sets them to zero with `alter @source[acmag] = 0` before its `.ac` runs. `.noise` uses only its named input, so the current probes of the `.ac` runs do not change it (74.129 uV before and after, schematic).
+
+## Save list and vectors between analyses
+
+A `save` of node vectors made `.noise` fail with "no data saved for Noise analysis", so the noise deck has no save line. A vector made by `let` lives in the plot of its analysis, and the plot names depend on the order of analyses, so the noise and sensor decks keep each result in a control variable (`set x = "$&x"`) and rebuild their figures in the last plot.
+
+## Held comparator gate drifting in the noise deck
+
+With its sampling switch off, leakage pulled the held gate of the comparator copy in the noise deck to 15 mV, and the pair split its current 3.0 uA against 0.06 uA, which made its noise estimate meaningless. A noiseless 1 nS element to the VREFN level holds the gate within 0.3 mV and does not load the node above a few tens of hertz. It sits only on that copy in the bench, never in the product.
+
+## Noise of one reading with the shallower core
+
+The noise bench estimates one reading at 69.6 uV rms at tt (sampled network 59.4 uV, comparator 26.2 uV, reference copy 25.1 uV; schematic, estimates from `.noise`). At the new core's slope of 0.26 mV/C that is 0.26 C rms, or 0.79 C at 3 sigma, against the 0.5 C that the plan's budget gives one reading. The error rows use noiseless conversions, so no row moves. The trim points are averaged over 16 conversions in production, and the datasheet states the noise of one reading and of an average.
+
+## Candidate sweep against wrdata's argument limit
+
+The first sweep of all candidates wrote every level with one `wrdata` line, which ngspice refuses with "too many args" beyond a few hundred vectors. The sweep tool now saves and writes its vectors in chunks of 200.
+
+## Candidate start-up against a ramped supply
+
+The first start-up runs of the candidate sweep took their final level from an operating point with VSENS given only as a ramp, which ngspice evaluates at time zero, so every candidate read as never settling. The source now carries `dc 0.9` beside its ramp.
