@@ -45,9 +45,9 @@ test: deps all layout
 # crossings of the ranges that the five corners leave out, run once before the corners count as closed
 CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_high_rc,ss_hot_high_rc
 crossings: deps all
-	@mkdir -p build/crossings
-	signoff sim benches/crossings.toml sensor comparator loop startup window chain --corner $(CROSSINGS) -j 4 \
-		--out build/crossings > build/crossings/summary.txt 2>&1; status=$$?; cat build/crossings/summary.txt; exit $$status
+	@mkdir -p build
+	signoff sim benches/crossings.toml sensor comparator loop startup window chain --corner $(CROSSINGS) -j 3 \
+		--out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
 
 chain: deps all
 	signoff sim signoff/elbtherm.toml chain --corner tt

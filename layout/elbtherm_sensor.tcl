@@ -1,5 +1,4 @@
-set w 4.0
-set cap_x 14.2
+set cap_x 34.8
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -21,9 +20,9 @@ proc stack {x y metals} {
 # Sources run down to the ring and drains up into the gate bar, which the vctat straps reach by via.
 # The offsets follow the generator: its core sits (gate_contact + 0.035) / 2 below the cell origin,
 # poly runs 0.13 past the diffusion and the poly contact is 0.33 high.
-proc rows {device l gate_contact fingers count y0 straps} {
-    global w cells
-    lassign [dict get $cells $device] row_cell dummy_cell y_guard
+proc rows {device count y0 straps} {
+    global cells
+    lassign [dict get $cells $device] row_cell dummy_cell w l fingers gate_contact y_guard
     set pitch [expr {$l + 0.29}]
     set half [expr {$fingers * $pitch / 2}]
     set dummy_x [expr {$half + 0.715 + $l / 2}]
@@ -75,50 +74,58 @@ proc rows {device l gate_contact fingers count y0 straps} {
 # The pfet ring is 0.8025 um from its gates, so that half its row pitch lies on the 5 nm grid
 # and the rings of neighbouring rows coincide.
 set cells {}
-foreach {device l fingers y_guard} {sky130_fd_pr__nfet_01v8 0.5 64 0.8 sky130_fd_pr__pfet_01v8 8 4 0.8025} {
+foreach {device w l fingers gate_contact y_guard} {
+    sky130_fd_pr__nfet_01v8 48 0.5 32 0.275 0.8
+    sky130_fd_pr__pfet_01v8 4 16 4 0.32 0.8025
+} {
     dict set cells $device [list \
         [magic::gencell_makecell sky130::$device w $w l $l nf $fingers topc 1 botc 0 guard 1 viagb 100 viagt 100 \
             set_x_to_guard [expr {$l + 1.36}] set_y_to_guard $y_guard] \
         [magic::gencell_makecell sky130::$device w $w l $l nf 1 topc 1 botc 0 guard 0] \
-        $y_guard]
+        $w $l $fingers $gate_contact $y_guard]
 }
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23 l 22]
-cellname rename (UNNAMED) elbtherm_sensor
+set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 16 l 16]
+
+# The nfet is one row of 32, drawn upright in a cell of its own and placed on its side,
+# because its 48 um fingers would otherwise set the height of the whole core.
+# Straps stand on drain stripes (multiples of 1.58 um), so that their pads leave m1 spacing to the sources.
+cellname rename (UNNAMED) elbtherm_sensor_nfet
+load elbtherm_sensor_nfet
+box values 0 0 0 0
+set nfet [rows sky130_fd_pr__nfet_01v8 1 0 {-11.06 0 11.06}]
+set ring [lindex $nfet 1]
+set bar [lindex $nfet 2]
+
+# A plain load would read the previous elbtherm_sensor.mag from disk, so the top cell is created first.
+cellname create elbtherm_sensor
 load elbtherm_sensor
 box values 0 0 0 0
+getcell elbtherm_sensor_nfet 90 child 0 0
 
-# capacitor units mirrored, so that both top plates face the vctat stack in the gap
+# Four pfet rows of 4 sit above and share the vctat strap that runs down the nfet gate bar.
+# The nfet cell reaches 14.645 um above the centre once on its side, and 4.6 um more clears the n-well.
+set pfet [rows sky130_fd_pr__pfet_01v8 4 [expr {14.645 + 4.6}] [list $bar]]
+rect m2 [expr {$bar - 0.3}] -11.06 [expr {$bar + 0.3}] [lindex $pfet 3]
+
+# Capacitor units sit either side of the nfet, mirrored so that both top plates face it.
+# Their bottom plates reach the nfet ring below the top plate bridge, through stacks
+# over source stripes (odd multiples of 0.79 um).
 box position ${cap_x}um 0
 getcell $cap_cell child 0 0
 box position -${cap_x}um 0
 getcell $cap_cell h child 0 0
-rect m4 -2.4 -4 2.4 4
-stack 0 0 {m2 m3 m4}
-
-# Straps and stacks stand on nfet drain and source stripes (multiples of the 0.79 um finger pitch),
-# so that their pads leave m1 spacing to the other stripes.
-set straps {-11.06 0 11.06}
-set nfet [rows sky130_fd_pr__nfet_01v8 0.5 0.275 64 4 15.8 $straps]
-set pfet [rows sky130_fd_pr__pfet_01v8 8 0.32 4 2 [expr {[lindex $nfet 1] + 4.6}] $straps]
-
-# vctat straps
-foreach x $straps {
-    set y_start [expr {$x == 0 ? 0 : [lindex $nfet 2]}]
-    rect m2 [expr {$x - 0.3}] $y_start [expr {$x + 0.3}] [lindex $pfet 3]
-}
-
-# bottom plates to the first nfet ring
-set ring [lindex $nfet 0]
+rect m4 [expr {7.0 - $cap_x}] 4.53 [expr {$cap_x - 7.0}] 6.53
+stack $bar 5.53 {m2 m3 m4}
 foreach side {-1 1} {
-    rect m3 [expr {$side * ($cap_x - 12.43)}] 11 [expr {$side * ($cap_x + 12.43)}] [expr {$ring + 0.3}]
-    foreach x {5.53 19.75} {
-        stack [expr {$side * $x}] $ring {m1 m2 m3}
+    rect m3 [expr {$side * ($ring - 0.3)}] -12.15 [expr {$side * ($cap_x - 8.5)}] -5.23
+    foreach y {-5.53 -11.85} {
+        stack [expr {$side * $ring}] $y {m1 m2 m3}
     }
 }
 
 # ports
 set index 1
-foreach {name layer x y} [list VSENS m1 -20 [lindex $pfet 1] VSS m1 -10 $ring VCTAT m2 0 [lindex $pfet 3]] {
+foreach {name layer x y} [list VSENS m1 -40 [lindex $pfet 1] VSS m1 -$ring 0 VCTAT m2 $bar [lindex $pfet 3]] {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name n $layer
     port make $index

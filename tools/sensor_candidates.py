@@ -17,7 +17,6 @@ import numpy as np
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [0, 20, 35, 50, 70]
-FINGER = 4.0
 VSENS = 0.9
 SEEDS = range(1, 41)
 CHUNK = 200
@@ -30,23 +29,23 @@ BUFFER_INPUT_PF = 0.1
 # settings of signoff's ngspice, so the figures agree with its runs
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-# lower devices under upper devices, each as (model, lengths in um, finger counts)
+# lower devices under upper devices, each as (model, lengths, finger widths, finger counts) in um
 LOWER = [
-    ("nfet_g5v0d10v5", (0.5, 1, 2, 4, 8), (16, 32, 64, 128, 256)),
-    ("nfet_01v8", (0.5, 1, 2, 4), (16, 32, 64, 128, 256)),
-    ("nfet_01v8_lvt", (0.5, 1, 2), (16, 64, 256)),
-    ("nfet_05v0_nvt", (0.9, 4), (16, 64)),
+    ("nfet_g5v0d10v5", (2, 4, 8), (4, 16, 48), (16, 64, 256)),
+    ("nfet_01v8", (0.5, 1, 2), (4, 16, 48), (8, 16, 32, 64, 128, 256)),
+    ("nfet_01v8_lvt", (0.5, 1), (4, 48), (16, 64)),
+    ("nfet_05v0_nvt", (0.9, 4), (4,), (16, 64)),
 ]
 UPPER = [
-    ("pfet_01v8", (0.5, 1, 2, 4, 8), (1, 2, 4, 8)),
-    ("pfet_01v8_hvt", (0.5, 1, 2, 4), (1, 2, 4, 8)),
-    ("pfet_01v8_lvt", (4, 8, 20), (1, 2)),
-    ("pfet_g5v0d10v5", (0.5, 1, 2, 4), (1, 2, 4, 8)),
+    ("pfet_01v8", (4, 8, 12, 16), (4, 8), (4, 8, 16, 32)),
+    ("pfet_01v8_hvt", (2, 4, 8), (4,), (4, 16)),
+    ("pfet_01v8_lvt", (8, 20), (4,), (1, 4)),
+    ("pfet_g5v0d10v5", (2, 4), (4,), (4, 16)),
 ]
 
 # shortlist: level for the follower, slope for the resolution row and bow for the trimmed-error rows,
 # then the most current at ss and sf at 0 C, which start-up needs
-LOWEST_LEVEL = 0.10
+LOWEST_LEVEL = 0.09
 SHALLOWEST_SLOPE = -0.2
 MOST_BOW_TYPICAL = 1.3
 MOST_BOW = 2.8
@@ -57,22 +56,27 @@ PLAN = dict(gm_id=20, bow_typical=0.3, bow=1.0, level=0.15)
 
 
 def candidates():
-    lower = [(model, length, fingers) for model, lengths, counts in LOWER for length in lengths for fingers in counts]
-    upper = [(model, length, fingers) for model, lengths, counts in UPPER for length in lengths for fingers in counts]
-    return list(itertools.product(lower, upper))
+    def parts(table):
+        return [(model, length, width, fingers) for model, lengths, widths, counts in table
+                for length, width, fingers in itertools.product(lengths, widths, counts)]
+    return list(itertools.product(parts(LOWER), parts(UPPER)))
 
 
-def device(name, drain, gate, source, body, model, length, fingers):
-    width = FINGER * fingers
-    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
-    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} L={length} W={width:g} nf={fingers} "
-            f"ad={drains * FINGER * 0.29:g} as={sources * FINGER * 0.29:g} "
-            f"pd={2 * drains * (FINGER + 0.29):g} ps={2 * sources * (FINGER + 0.29):g}")
+# Every finger is its own device, as Magic extracts a drawn multi-finger device, because the kit's
+# threshold shift scales with the width of an instance: one 256-finger instance of 4 um fingers bows
+# the core by a third of what 256 extracted fingers do. The m form shares one mismatch draw, so the
+# mismatch decks write each finger out.
+def device(name, drain, gate, source, body, model, length, width, fingers, copies=False):
+    line = (f"{drain} {gate} {source} {body} sky130_fd_pr__{model} L={length} W={width:g} nf=1 "
+            f"ad={width * 0.145:g} as={width * 0.145:g} pd={width + 0.29:g} ps={width + 0.29:g}")
+    if copies:
+        return [f"X{name}_{finger} {line}" for finger in range(fingers)]
+    return [f"X{name} {line} m={fingers}"]
 
 
-def core(index, lower, upper, supply="s", cf=False):
-    lines = [device(f"p{index}", f"m{index}", f"m{index}", supply, supply, upper[0], upper[1], upper[2]),
-             device(f"n{index}", f"m{index}", f"m{index}", "0", "0", lower[0], lower[1], lower[2])]
+def core(index, lower, upper, supply="s", cf=False, copies=False):
+    lines = [*device(f"p{index}", f"m{index}", f"m{index}", supply, supply, *upper[:4], copies=copies),
+             *device(f"n{index}", f"m{index}", f"m{index}", "0", "0", *lower[:4], copies=copies)]
     if cf:
         # MIM of FILTER_PF at 2 fF/um2 and the buffer's input pair as a plain capacitor to ground
         side = (FILTER_PF * 1e3 / 2 / 2) ** 0.5
@@ -192,11 +196,11 @@ def mismatch(root, shortlist):
         lower, upper = row["candidate"]
         current = row["current_25"]
         lines_body.append(f"vs{index} s{index} 0 {VSENS}")
-        lines_body += core(index, lower, upper, supply=f"s{index}")
+        lines_body += core(index, lower, upper, supply=f"s{index}", copies=True)
         # each device alone at the core's current
-        lines_body.append(device(f"pa{index}", f"pg{index}", f"pg{index}", f"s{index}", f"s{index}", upper[0], upper[1], upper[2]))
+        lines_body += device(f"pa{index}", f"pg{index}", f"pg{index}", f"s{index}", f"s{index}", *upper, copies=True)
         lines_body.append(f"ip{index} pg{index} 0 {current:.4e}")
-        lines_body.append(device(f"na{index}", f"ng{index}", f"ng{index}", "0", "0", lower[0], lower[1], lower[2]))
+        lines_body += device(f"na{index}", f"ng{index}", f"ng{index}", "0", "0", *lower, copies=True)
         lines_body.append(f"in{index} s{index} ng{index} {current:.4e}")
         vectors += [f"v(m{index})", f"v(pg{index})", f"v(ng{index})"]
 
@@ -248,8 +252,8 @@ def startup(root, shortlist):
 
 
 def name(part):
-    model, length, fingers = part
-    return f"{model} {fingers * FINGER:g}/{length:g} ({fingers})"
+    model, length, width, fingers = part
+    return f"{model} {fingers * width:g}/{length:g} ({fingers} x {width:g})"
 
 
 def main(argv):

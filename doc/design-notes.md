@@ -12,7 +12,11 @@ The chosen core is not straight. At tt its midpoint lies 2.3 mV above the line t
 
 ## Weak-inversion core: start-up against level and bow
 
-No candidate of the bare-core sweep (`make sensor-candidates`, 3364 pairs of nfet_g5v0d10v5, nfet_01v8, nfet_01v8_lvt or nfet_05v0_nvt under pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt or pfet_g5v0d10v5, fingers 4 um wide) meets every target of the plan at once. Three keep gm/ID of both devices at 20 /V or more, bow by at most 0.3 C at tt and 1.0 C everywhere and stay above 0.15 V, but they pass at most 0.06 nA at ss and sf at 0 C and fall by at most 0.21 mV/C, which breaks the start-up and resolution rows. Thick-oxide lower devices of 4 um and longer fingers carry about 10 pA per pF of their own gate capacitance at ss and sf at 0 C, against the 55 pA/pF that settling within 2 ms needs, so none of them starts in time in a transient (6 ms and more with 1 pF of filter). The core is therefore nfet_01v8 1024/0.5 under pfet_01v8 32/8 with 2 pF of filter, which starts in 0.91 ms at ss and 0 C with the buffer and array (startup bench, schematic) and bows by 0.97 C at tt and 1.49 C at ss. Its level of 0.105 to 0.19 V lies below the plan's 0.15 V, and the pfet_01v8 flavour's own slope factor of about 1.8 holds its gm/ID at 17 /V at 70 C. The comparison is in the sensor description.
+No candidate of the bare-core sweep (`make sensor-candidates`: nfet_g5v0d10v5, nfet_01v8, nfet_01v8_lvt or nfet_05v0_nvt under pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt or pfet_g5v0d10v5, fingers at least 4 um wide) meets every target of the plan at once. The few that keep gm/ID of both devices at 20 /V or more, bow by at most 0.3 C at tt and 1.0 C everywhere and stay above 0.15 V pass well under 0.1 nA at ss and sf at 0 C, which breaks the start-up row. Thick-oxide lower devices on 4 um and longer channels carry about 10 pA per pF of their own gate capacitance there, against the 55 pA/pF that settling within 2 ms needs, so none of them starts in time (6 ms and more with 1 pF of filter, bare core). The chosen core is a thin-oxide pair, nfet_01v8 1536/0.5 in 48 um fingers under pfet_01v8 64/16 in 4 um fingers with 1 pF of filter. It trades level for bow and start-up. Its output lies at 0.095 to 0.18 V, below the plan's 0.15 V, and the pfet_01v8 flavour's own slope factor of about 1.8 holds its gm/ID at about 16.5 /V at 70 C. The comparison is in the sensor description.
+
+## Narrow fingers bow the core after extraction
+
+The first weak-inversion core (nfet_01v8 1024/0.5 in 256 fingers of 4 um under pfet_01v8 32/8) read within 1.05 C at tt and 1.40 C at every corner in the chain on its schematic, but 2.19 C at tt and 3.57 C at ss once the drawn sensor was extracted (`signoff sim signoff/elbtherm.toml chain --corner tt,ss`). Magic extracts every finger as a device of its own, and the kit's threshold shift has a narrow-width term in the width of an instance, so one 256-finger instance and 256 separate 4 um fingers differ: the bare core bowed by 1.49 C and 4.11 C at ss in the two forms, while junction areas changed nothing. The candidate sweep now writes every finger as its own device and sweeps the finger width, the schematic writes each core device as equal one-finger devices in parallel (mult), and the lower device has 48 um fingers, which bow the core by about a third of what 4 um fingers do.
 
 ## Input pair of the follower near triode at fs
 
