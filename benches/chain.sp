@@ -45,6 +45,8 @@ cload_code0 code0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
 
+.csparam vdd_level={vdd}
+
 .control
 set num_threads=1
 save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
@@ -54,6 +56,7 @@ save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code
 * the d_cosim outputs at 0; a run that ended tracking would leave the sample switches open
 * through the next run's reset. The post checks that the array tracked before each first
 * conversion.
+let corner_vdd = vdd_level
 let tracking_stop = 17.5 * clock_period
 let reset_stop = 35.5 * clock_period
 
@@ -64,15 +67,7 @@ foreach temperature 0 20 35 50
     write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 end
 
-* at 70 C, where the array settles slowest, two conversions after the reset inside B9
-alterparam second_reset=5.25
-reset
-option temp=70
-tran $&tran_step $&reset_stop 0 $&tran_max
-write chain_70c_reset.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
-
 * 35 C on both ends of the supply range, read against the trim on the corner's own supply
-alterparam second_reset=100
 alterparam vdd=1.62
 reset
 option temp=35
@@ -84,4 +79,14 @@ reset
 option temp=35
 tran $&tran_step $&tracking_stop 0 $&tran_max
 write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+
+* at 70 C, where the array settles slowest, two conversions after the reset inside B9
+* This run goes last, because it stops in a later conversion whose trial bits depend on the
+* code, and in that order a following run read a stuck comparator now and then.
+alterparam second_reset=5.25
+alterparam vdd=$&corner_vdd
+reset
+option temp=70
+tran $&tran_step $&reset_stop 0 $&tran_max
+write chain_70c_reset.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 .endc

@@ -81,32 +81,32 @@ Review of the first build
    * - 8
      - The core bows by 3.9 C: its upper PMOS runs about 0.3 V above threshold, so the core current rises sixfold from 0 to 70 C.
      - serious
-     - Both core devices in weak inversion at every corner and temperature; not built yet. The chain at tt now reads -4.17 C at 35 C after the trim, the same bow.
-     - ``sensor`` bench at every corner; rows ``trim_error_typical``, ``trim_error``, ``trim_error_mismatch`` (pending with their figures)
+     - New core with both devices in weak inversion (nfet_01v8 1536/0.5 in 48 um fingers under pfet_01v8 64/16), chosen from a bare-core sweep that writes every finger as the extracted device it becomes. The plan's 0.3 C and 1.0 C of bare-core bow are not met everywhere (0.46 C at tt and 0.83 C at ss on the extracted cell) and its 0.15 V level is not met (0.09 V at sf and 70 C), because no candidate that starts within 2 ms does better (see the sensor description).
+     - ``sensor`` bench at every corner (bare-core error, gm/ID of both devices); rows ``trim_error_typical``, ``trim_error``, ``trim_error_mismatch`` on the extracted sensor and buffer
    * - 9
      - The chain's decisions were numerically wrong: the two codes after the reset differed by 3 to 5 codes at tt and by 66 at ff.
      - serious
      - reltol=1e-5 for the floating plates, steps of at most 50 ns for the latch, and each transient ended where the logic model reports its outputs again (see the design notes). At tt the two codes after the reset at 70 C are 398 and 398.
-     - ``comparator`` bench at every corner and supply in the test command; rows ``converts_typical``, ``converts``; the chain post's check of the two codes
+     - row ``comparator_decision`` (a quarter code at every corner on 1.62, 1.8 and 1.98 V); rows ``converts_typical``, ``converts``; the chain post's check of the two codes
    * - 10
      - The comparator's sampled reference departed from the plan without review.
      - moderate
-     - Accepted at the review; its noise term is not in the noise bench yet.
-     - ``comparator`` bench (trip point over supply); ``comparator-noise`` in the pending list
+     - Accepted at the review. The noise bench estimates the comparator's own input noise and the reference copy's kT/C (26.2 uV and 25.1 uV at tt).
+     - ``noise`` bench (``comparator_noise_uv_est``, ``reference_ktc_uv_est``); ``comparator`` bench (trip point over supply)
    * - 11
      - The buffer is seven transistors: its self-cascode mirror stacks two devices under an output that must follow the core down to 0.15 V.
      - moderate
-     - Plain five-transistor OTA with the new core; not built yet. The buffer's share of the bow is to be at most 0.1 C at every corner.
-     - rows ``buffer_stability``, ``output_sigma``; the spread bench's figure for the buffer's share is not built yet
+     - Plain five-transistor OTA (pfet_01v8 input pair in its own well, nfet_01v8 mirror, 1:5 tail). Its share of the bow is 0.08 to 0.32 C, above the plan's 0.1 C where the core sits lowest, with the opposite sign to the core's bow; the locked rows hold with it (see the design notes).
+     - rows ``buffer_stability``, ``output_sigma``, and the drawn buffer's ``stability``; ``buffer_bow_35c_c`` from the spread and window benches
    * - 12
      - The sampled noise of sensor, buffer and top-plate switch (63 uV at tt, 70 uV at ff) exceeds its 54 uV share.
      - moderate
-     - C_F of 3 pF or more with the new core and a printed total of one reading; not built yet.
-     - ``noise`` bench in the test command; ``comparator-noise`` in the pending list
+     - The noise bench prints the total of one reading and checks the core against 2qI. The new core's node carries about 4 pF with 1 pF of filter, and one reading comes to about 70 uV at tt, which at its shallower slope of 0.29 mV/C is about 0.24 C rms, more than the plan's 0.5 C at 3 sigma (see the design notes).
+     - ``noise`` bench in the test command (``reading_noise_uv_est``, ``reading_noise_c_est``)
    * - 13
      - The window left no margin for resolution (0.49 C per code at sf, margins 10.6 % and 10.2 %).
      - moderate
-     - Window set again from the new core at sf and fs; not built yet.
+     - Window set again from the new core at sf and fs: VREFN 75.1 mV, VREFP 200.1 mV.
      - rows ``resolution``, ``window_top``, ``window_bottom``
 
 Review of the revised plan
@@ -124,25 +124,25 @@ Review of the revised plan
    * - 14
      - A narrow sensor PMOS breaks the output-sigma row (9.0 mV of threshold sigma for 0.84/0.5).
      - serious
-     - Sensor fingers at least 4 um wide and enough area for about 2.5 mV of output sigma, a criterion of the new core's choice; not built yet.
+     - Sensor fingers of 4 um (upper) and 48 um (lower). The sweep prints the VGS sigma of both devices, and the spread bench gives the output sigma with the buffer.
      - row ``output_sigma``
    * - 15
      - A fixed slope target fails the resolution row once the window follows the spread.
      - serious
-     - Minimum slope derived from the frozen spread; with the new core.
+     - Window of 125 mV from the frozen spread of vbuf at sf and fs, within 0.9 x 512 x the smallest corner slope.
      - rows ``resolution``, ``window_top``, ``window_bottom``
    * - 16
      - The gate capacitance of a large thick-oxide core slows start-up beyond 2 ms.
      - serious
-     - Start-up taken from a transient of each candidate before the core is chosen; with the new core.
-     - row ``startup``; the drawn core's start-up row comes with the layout
+     - Start-up taken from a transient of each shortlisted candidate with its own capacitance. No thick-oxide candidate starts within 2 ms, and the chosen thin-oxide core settles in about 1.0 ms at ss and 0 C.
+     - row ``startup``; row ``startup`` of the drawn sensor (``sensor_startup`` bench)
    * - 17
      - The typical error table summed to 1.60 C against 1.5 C.
      - moderate
-     - Curvature 0.40 C (core 0.30 C, buffer 0.10 C), quantization 0.35 C; with the new core and the error budget, neither built yet.
+     - Curvature 0.40 C (core 0.30 C, buffer 0.10 C), quantization 0.35 C in the plan. The built core and buffer exceed the curvature share at some corners and the error budget is not built yet, but the chain rows hold.
      - chain rows; ``error-budget`` in the pending list
    * - 18
      - A fine step everywhere does not fit the chain in CI: over 30 minutes for one corner.
      - serious
      - Two conversions after the reset only at 70 C, one from tracking elsewhere, every transient stopped half a cycle into the next conversion, steps of at most 50 ns with reltol=1e-5 (see the design notes). The comparator bench prints its wall time per simulated microsecond. The chain took 3 min 3 s at tt on one core, and the whole of ``.ci/run`` 6 min 24 s on 8 cores.
-     - ``comparator`` bench in the test command (``seconds_per_us``); rows ``converts_typical``, ``converts``; CI time
+     - ``comparator`` bench (``seconds_per_us``) under row ``comparator_decision``; rows ``converts_typical``, ``converts``; CI time

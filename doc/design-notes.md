@@ -127,3 +127,7 @@ The first sweep of all candidates wrote every level with one `wrdata` line, whic
 ## Candidate start-up against a ramped supply
 
 The first start-up runs of the candidate sweep took their final level from an operating point with VSENS given only as a ramp, which ngspice evaluates at time zero, so every candidate read as never settling. The source now carries `dc 0.9` beside its ramp.
+
+## Stuck comparator after the reset run
+
+In the whole run of the models configuration (`signoff run signoff/elbtherm.toml`, extracted sensor and buffer) the 35 C reading at 1.62 V came out as 512 at sf and 1023 at fs, the codes of a comparator that never changes its decision, while the same transient at 1.8 V gave 246 and 769. A second run of the same deck at sf and fs gave 246 and 769 for both, and the crossings run once lost a DONE in the same place, so the fault does not repeat. It appeared only in the transient that followed the reset run, which stops in the third conversion with trial bits that depend on the code, while every other run stops at the same point of its second conversion. The Verilator shim carries its last reported outputs from one transient to the next, so that run leaves a state behind that no other run does. The reset run now comes last in the chain deck.

@@ -1,24 +1,25 @@
 # Sensor core
 
-The core is a diode-connected pfet_01v8_lvt (L = 20 um, one 4 um finger, body on VSENS) stacked on a diode-connected nfet_01v8 (L = 0.25 um, 48 fingers of 4 um) across the 0.9 V VSENS tap, with a 4.2 pF MIM filter on the midpoint vctat. The lower device runs in weak inversion about 0.3 V below its threshold. Its gate-source voltage, at the current that the upper device passes, carries the falling slope.
+The core is a diode-connected pfet_01v8 (16 fingers of 4/16 um, body on VSENS) stacked on a diode-connected nfet_01v8 (32 fingers of 48/0.5 um) across the 0.9 V VSENS tap, with a 1 pF MIM filter on the midpoint vctat. Both devices run in weak inversion at every corner and temperature. The midpoint falls because the lower device is about 770 times wider for its length than the upper one, so the logarithm of their strength ratio outweighs the threshold part of the slope, which rises in this kit.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| vctat at 0 C (V) | 0.1437 | 0.1479 | 0.1393 | 0.1112 | 0.1763 |
+| vctat at 70 C (V) | 0.1236 | 0.1286 | 0.1186 | 0.0916 | 0.1559 |
+| bare-core error after the 0 and 70 C trim, worst of 20, 35 and 50 C (C) | -0.46 | -0.83 | +0.21 | -0.44 | -0.41 |
+
+The table comes from the `sensor` bench on the extracted layout (`signoff sim signoff/elbtherm.toml sensor --corner C`). The schematic gives the same levels at 0 C and levels 0.07 to 0.12 mV lower at 70 C, because its one-finger devices each carry a whole drain, where the drawn rows share them. The bench also prints the core current and the gm/ID of both devices at 0 and 70 C. The lower device stays at 23 /V or more and the upper one at about 16.5 /V, which is the weak-inversion limit of the pfet_01v8 flavour at 70 C (its slope factor is about 1.8).
 
 ## Choice of devices
 
-The candidates were swept bare at tt, ss, ff, sf and fs, at 0 and 70 C, with ngspice set up as signoff sets it (`make sensor-candidates`, which runs tools/sensor_candidates.py and prints the whole table of 148 candidates). Fingers are 4 um wide throughout.
+`make sensor-candidates` runs tools/sensor_candidates.py, which sweeps bare cores at the five corners from 0 to 70 C. Every finger is written as a device of its own, as Magic extracts it, and finger width is swept with length and count. For each candidate it prints slope, level, spread, the current at ss and sf at 0 C, the gm/ID of both devices and the trimmed error, and for a shortlist the output sigma over 40 seeds, the VGS sigma of each device and the start-up time with the filter.
 
-With equal lengths (1, 2, 4 and 8 um) and the strength ratio set by fingers (8:1, 1:1 and 1:4), none of the 72 pairs falls at every corner. The steepest of them reaches only -0.031 mV/C at tt and rises at its worst corner (+0.069 mV/C). This is the case of the plan's first review finding: the PMOS threshold falls faster with temperature than the NMOS one, and the log term of a finger ratio cannot outweigh it at a usable level.
+The targets of the plan cannot all be met in this kit. The candidates that keep both devices at 20 /V of gm/ID, bow by at most 0.3 C at tt and 1.0 C everywhere and stay above 0.15 V pass far less current than start-up needs. A thick-oxide lower device raises the level by about 0.1 V, but on channels long enough for weak inversion it carries only about 10 pA per pF of its own gate capacitance at ss and sf at 0 C, against the 55 pA/pF that settling within 2 ms needs. The chosen core therefore uses thin-oxide devices and meets the locked rows with margin (start-up, output sigma, window, resolution and trimmed error), at the cost of a level below the plan's 0.15 V and an upper device at 16.5 /V.
 
-A falling core needs a short, wide lower device under a long, narrow upper one, so that the width-to-length ratio of the lower device exceeds that of the upper one by three to four decades. Only pfet_01v8_lvt keeps vctat above 0.25 V in that arrangement. Lower devices of flavour nfet_01v8_lvt give steeper slopes but put vctat near 0.17 V. The steepest candidates that keep vctat at or above 0.25 V at every corner and temperature and pass at least 0.5 nA at ss and sf at 0 C are these.
+SWEEP_TABLE
 
-| Lower device | Upper device | tt slope (mV/C) | Worst slope (mV/C) | Lowest vctat (V) | Least current (nA) | Most current (nA) |
-|---|---|---|---|---|---|---|
-| nfet_01v8, 0.25 um, 48 fingers | pfet_01v8_lvt, 20 um, 1 finger | -0.587 | -0.431 | 0.252 | 8.5 | 285 |
-| nfet_01v8, 0.25 um, 64 fingers | pfet_01v8_lvt, 15 um, 1 finger | -0.587 | -0.430 | 0.252 | 11.4 | 381 |
-| nfet_01v8, 0.18 um, 48 fingers | pfet_01v8_lvt, 15 um, 1 finger | -0.582 | -0.428 | 0.257 | 10.3 | 363 |
-| nfet_01v8, 0.18 um, 32 fingers | pfet_01v8_lvt, 20 um, 1 finger | -0.566 | -0.415 | 0.261 | 7.4 | 265 |
+Finger width matters as much as the ratio. The kit's threshold shift has a narrow-width term in the width of an instance, so narrow fingers, each extracted as a device of its own, bow the core about three times as much as 48 um fingers of the same total.
 
-The first row is used. Its shallowest slopes are at sf (-0.43 mV/C) and ss (-0.45 mV/C). The model of pfet_01v8_lvt ends at L = 20 um, so a longer upper device was not available.
+## Earlier cores
 
-## What the choice costs
-
-The plan asked for both devices in weak inversion everywhere and for at most 25 nA at ff and fs at 70 C. Neither holds. The upper device runs about 0.3 V above its threshold, so the core passes 80 nA at tt and 35 C and 285 nA at fs and 70 C (about 0.07 uW at tt against a budget of 0.01 uW). The level of vctat also spreads more between sf and fs than the plan expected (0.28 V to 0.42 V at 0 C), because it now follows the NMOS threshold almost one for one. That spread widens the window and so sets the resolution at the shallow corners (see the results in the README).
+The first core was a pfet_01v8_lvt (one 4 um finger, L = 20 um) on an nfet_01v8 of 48 fingers of 4/0.25 um with 4.2 pF of filter. Its upper device ran about 0.3 V above threshold, its current rose about sixfold from 0 to 70 C, and the chain read 4.17 C low at 35 C at tt after the trim (chain bench, schematic). The second, nfet_01v8 1024/0.5 in 256 fingers of 4 um under pfet_01v8 32/8 with 2 pF, read within 1.05 C at tt on its schematic but 2.19 C at tt and 3.57 C at ss once drawn and extracted, which showed the narrow-finger effect above.
