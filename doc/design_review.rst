@@ -101,7 +101,7 @@ Review of the first build
    * - 12
      - The sampled noise of sensor, buffer and top-plate switch (63 uV at tt, 70 uV at ff) exceeds its 54 uV share.
      - moderate
-     - The noise bench prints the total of one reading and checks the core against 2qI. The new core's node carries about 4 pF with 1 pF of filter, and one reading comes to about 70 uV at tt, which at its shallower slope of 0.29 mV/C is about 0.24 C rms, more than the plan's 0.5 C at 3 sigma (see the design notes).
+     - The noise bench prints the total of one reading and checks the core against 2qI. The new core's node carries about 4 pF with 1 pF of filter, and one reading comes to 70.8 uV at tt, which at its slope of 0.29 mV/C is 0.24 C rms, more than the plan's 0.5 C at 3 sigma (see the design notes).
      - ``noise`` bench in the test command (``reading_noise_uv_est``, ``reading_noise_c_est``)
    * - 13
      - The window left no margin for resolution (0.49 C per code at sf, margins 10.6 % and 10.2 %).
@@ -144,5 +144,5 @@ Review of the revised plan
    * - 18
      - A fine step everywhere does not fit the chain in CI: over 30 minutes for one corner.
      - serious
-     - Two conversions after the reset only at 70 C, one from tracking elsewhere, every transient stopped half a cycle into the next conversion, steps of at most 50 ns with reltol=1e-5 (see the design notes). The comparator bench prints its wall time per simulated microsecond. The chain took 3 min 3 s at tt on one core, and the whole of ``.ci/run`` 6 min 24 s on 8 cores.
+     - Two conversions after the reset only at 70 C, one from tracking elsewhere, every transient stopped half a cycle into the next conversion, steps of at most 50 ns with reltol=1e-5 (see the design notes). The comparator bench prints its wall time per simulated microsecond. One corner of the chain takes about 3 minutes on one core, and the whole of ``.ci/run`` with the drawn cells and the planted faults took 14 min 10 s on 8 cores.
      - ``comparator`` bench (``seconds_per_us``) under row ``comparator_decision``; rows ``converts_typical``, ``converts``; CI time

@@ -36,7 +36,7 @@ An nfet_01v8_lvt mirror raised the buffer's offset sigma to 1.3 to 1.5 mV agains
 
 ## Buffer's share of the bow at the core's low level
 
-The buffer's own share of the bow (vbuf's trimmed error at 35 C less vctat's) is 0.14 C at tt, 0.16 C at ss, 0.12 C at ff, 0.25 C at sf and 0.10 C at fs (window bench, nominal, schematic), above the 0.1 C of the plan. It has the opposite sign to the core's bow, so vbuf bows less than vctat. It grows where the core sits lowest (sf, 0.108 V at 70 C), because there the mirror's output device runs at about 4 U_T of drain voltage and loses part of its current. A plain five-transistor follower has no device to shift that level, and the locked rows hold with it, so it stays and counts in the curvature term of the error budget.
+The buffer's own share of the bow (vbuf's trimmed error at 35 C less vctat's) is 0.12 C at tt, 0.13 C at ss, 0.12 C at ff, 0.31 C at sf and 0.07 C at fs (window bench, extracted sensor and buffer, first seed of the CI run), above the 0.1 C of the plan. It has the opposite sign to the core's bow, so vbuf bows less than vctat. It grows where the core sits lowest (sf, 0.092 V at 70 C), because there the mirror's output device runs at about 4 U_T of drain voltage and loses part of its current. A plain five-transistor follower has no device to shift that level, and the locked rows hold with it, so it stays and counts in the curvature term of the error budget.
 
 ## Metal capacitor models of the kit do not load
 
@@ -118,7 +118,7 @@ With its sampling switch off, leakage pulled the held gate of the comparator cop
 
 ## Noise of one reading with the shallower core
 
-The noise bench estimates one reading at 69.6 uV rms at tt (sampled network 59.4 uV, comparator 26.2 uV, reference copy 25.1 uV; schematic, estimates from `.noise`). At the new core's slope of 0.26 mV/C that is 0.26 C rms, or 0.79 C at 3 sigma, against the 0.5 C that the plan's budget gives one reading. The error rows use noiseless conversions, so no row moves. The trim points are averaged over 16 conversions in production, and the datasheet states the noise of one reading and of an average.
+The noise bench estimates one reading at 70.8 uV rms at tt (sampled network 60.8 uV, comparator 26.0 uV, reference copy 25.1 uV; extracted sensor and buffer, estimates from `.noise`) and 80.3 uV at ff. At the new core's slope of 0.29 mV/C that is 0.24 C rms at tt, or 0.72 C at 3 sigma, against the 0.5 C that the plan's budget gives one reading. The error rows use noiseless conversions, so no row moves. The trim points are averaged over 16 conversions in production, and the datasheet states the noise of one reading and of an average.
 
 ## Candidate sweep against wrdata's argument limit
 
