@@ -269,9 +269,11 @@ def main(argv):
     plan = [row for row in falling if min(row["gm_lower"], row["gm_upper"]) >= PLAN["gm_id"]
             and row["error_tt"] <= PLAN["bow_typical"] and row["error_worst"] <= PLAN["bow"] and row["lowest"] >= PLAN["level"]]
     print(f"{len(falling)} fall at every corner. {len(plan)} of them keep gm/ID of both devices at or above {PLAN['gm_id']} /V, "
-          f"bow by at most {PLAN['bow_typical']} C at tt and {PLAN['bow']} C at every corner and stay at or above {PLAN['level']} V; "
-          f"their most current at ss and sf at 0 C is {max((row['least_na'] for row in plan), default=0):.3f} nA "
-          f"and their steepest worst-corner slope {min((row['slope_worst'] for row in plan), default=0):.3f} mV/C.\n")
+          f"bow by at most {PLAN['bow_typical']} C at tt and {PLAN['bow']} C at every corner and stay at or above {PLAN['level']} V.")
+    if plan:
+        print(f"Their most current at ss and sf at 0 C is {max(row['least_na'] for row in plan):.3f} nA "
+              f"and their steepest worst-corner slope {min(row['slope_worst'] for row in plan):.3f} mV/C.")
+    print()
 
     usable = [row for row in falling if row["lowest"] >= LOWEST_LEVEL and row["slope_worst"] <= SHALLOWEST_SLOPE
               and row["error_tt"] <= MOST_BOW_TYPICAL and row["error_worst"] <= MOST_BOW]
