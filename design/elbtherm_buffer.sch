@@ -14,7 +14,7 @@ T {64/1 on 4 um fingers for weak inversion, offset sigma about 1 mv} 70 -138 0 0
 T {matches mp1, gate on vout for the follower} 520 -138 0 0 0.25 0.25 {}
 T {pfet_01v8, not lvt: an lvt pair leaves mp1 near triode at vin 0.15 v, fs and 70 c} 0 -60 0 0 0.25 0.25 {}
 T {pair well on tail drops the body effect, so the tail stays saturated at vin 0.5 v on 1.62 v} 0 -35 0 0 0.25 0.25 {}
-T {weak inversion, so mn2 stays saturated down to vout 0.12 v (4 ut at 70 c)} 70 262 0 0 0.25 0.25 {}
+T {weak inversion, so mn2 stays near saturation down to vout 0.09 v (3 ut at 70 c, sf)} 70 262 0 0 0.25 0.25 {}
 T {matches mn1} 520 262 0 0 0.25 0.25 {}
 T {1 pf, stable with the dac released} 1030 262 0 0 0.25 0.25 {}
 N 20 -520 20 -490 {lab=IBIAS}
