@@ -13,7 +13,7 @@ rrefn_tap refn_ladder vrefn 10k
 * core at its level, with about its output resistance and its own MIM
 vcore core 0 0.15
 rcore core vctat 5meg
-xcore_cap vctat 0 sky130_fd_pr__cap_mim_m3_1 W=23 L=22 MF=2 m=2
+xcore_cap vctat 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 m=2
 
 * The follower's feedback is a wire inside the cell, so the loop gain is
 * taken from its closed-loop gain h as h/(1-h).

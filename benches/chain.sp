@@ -82,7 +82,7 @@ write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(co
 
 * at 70 C, where the array settles slowest, two conversions after the reset inside B9
 * This run goes last, because it stops in a later conversion whose trial bits depend on the
-* code, and in that order a following run read a stuck comparator now and then.
+* code, and in that order the run after it once read a stuck comparator.
 alterparam second_reset=5.25
 alterparam vdd=$&corner_vdd
 reset
