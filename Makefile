@@ -7,11 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 PYTHON ?= python3
 
-.PHONY: all netlists layout cosim deps test crossings chain sensor-candidates plots clean
+.PHONY: all netlists layout cosim deps test crossings chain budget sensor-candidates plots clean
 
-all: netlists cosim
+all: netlists cosim flow
 
 include rtl/cosim.mk
+include $(wildcard model/model.mk flow/flow.mk)
 
 netlists: $(NETLISTS)
 
@@ -51,6 +52,18 @@ crossings: deps all
 
 chain: deps all
 	signoff sim signoff/elbtherm.toml chain --corner tt
+
+# error budget at every corner from the figure benches at the nominal sample and the mismatch run at tt
+budget: deps all layout
+	rm -rf build/budget
+	@mkdir -p build/budget
+	for corner in $(CORNERS); do \
+		signoff sim signoff/elbtherm.toml sensor noise window --corner $$corner --samples 0 -j 3 \
+			--out build/budget/$$corner > build/budget_$$corner.log 2>&1 || { cat build/budget_$$corner.log; exit 1; }; \
+	done
+	signoff sim signoff/elbtherm.toml spread --corner tt -j 4 --out build/budget/spread > build/budget_spread.log 2>&1 \
+		|| { cat build/budget_spread.log; exit 1; }
+	$(PYTHON) -m elbtherm.budget build/budget > build/budget.txt; status=$$?; cat build/budget.txt; exit $$status
 
 sensor-candidates: deps
 	$(PYTHON) tools/sensor_candidates.py build/sensor_candidates

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by readers who had no part in it, and so were the first built state of the monitor and the revised plan. The three tables follow the reviews' own numbering; P1 to P3 are three further findings on the first plan, which the later reviews do not number. Each finding below held for the plan or the build as it then stood. The table gives the failing case, its severity, the change made or planned and the bench or row that covers it now. Where the fix belongs to the weak-inversion core, the five-transistor buffer or the drawn core, which are not built yet, the row says so.
+The plan was reviewed against the specification by readers who had no part in it, and so were the first built state of the monitor, the revised plan, and the model, logic benches and flow. The tables follow the reviews' own numbering; P1 to P3 are three further findings on the first plan, which the later reviews do not number. Each finding below held for the plan or the build as it then stood. The table gives the failing case, its severity, the change made or planned and the bench or row that covers it now. Where the fix belongs to the weak-inversion core, the five-transistor buffer or the drawn core, which are not built yet, the row says so.
 
 Review of the architecture
 --------------------------
@@ -139,10 +139,52 @@ Review of the revised plan
    * - 17
      - The typical error table summed to 1.60 C against 1.5 C.
      - moderate
-     - Curvature 0.40 C (core 0.30 C, buffer 0.10 C), quantization 0.35 C in the plan. The built core and buffer exceed the curvature share at some corners and the error budget is not built yet, but the chain rows hold.
-     - chain rows; ``error-budget`` in the pending list
+     - Curvature 0.40 C (core 0.30 C, buffer 0.10 C), quantization 0.35 C in the plan. The built core and buffer exceed the curvature share at some corners, and with the noise of one reading the typical budget comes to 1.86 C (1.32 C with a 16-conversion average), but the noiseless chain rows hold.
+     - chain rows; ``make budget`` (elbtherm.budget), table in the datasheet
    * - 18
      - A fine step everywhere does not fit the chain in CI: over 30 minutes for one corner.
      - serious
      - Two conversions after the reset only at 70 C, one from tracking elsewhere, every transient stopped half a cycle into the next conversion, steps of at most 50 ns with reltol=1e-5 (see the design notes). The comparator bench prints its wall time per simulated microsecond. One corner of the chain takes about 3 minutes on one core, and the whole of ``.ci/run`` with the drawn cells and the planted faults took 14 min 10 s on 8 cores.
      - ``comparator`` bench (``seconds_per_us``) under row ``comparator_decision``; rows ``converts_typical``, ``converts``; CI time
+
+Review of the model, the logic's benches and the flow
+-----------------------------------------------------
+
+The real-number model, its bench, the logic's testbenches and the OpenROAD flow were read by one reviewer who had no part in them, against the specification, the plan and the locked rows. The reviewer ran the logic and flow benches, mutants of the SAR logic and variants of the model's parameters in Icarus, and OpenROAD on the routed database at five Liberty views. Each finding was checked before the change was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The model's agreement row passed with wrong parameters: the trim at 0 and 70 C cancels every offset and gain, so a buffer offset of -20 mV (164 codes away), a comparator offset ten times too large or of the wrong sign, a doubled core slope and a model without curvature all read within 0.5 C of the transistors at 20 and 50 C.
+     - serious
+     - Two project rows beside the locked one: the model's codes within one of the chain's at 0, 20, 50 and 70 C, and the model's vbuf within half a code (61 uV) of the block runs from 0 to 70 C, so that offset, slope and curvature are each held to the transistors.
+     - rows ``model_agreement``, ``model_codes``, ``model_fit``
+   * - 20
+     - The logic bench never checked ``sample``, nor ``sample_top`` inside a conversion, and the model's array followed ``sample_top`` alone with vbuf still during the bit cycles. Mutants that clamp the top plate through B9, sample for one cycle, invert ``sample`` or hold it high all passed.
+     - moderate
+     - The bench checks both sampling signals and ``cmp_clk`` against the conversion's cycles, moves vbuf once the top plate has opened, and the model's array fails a decision taken while the bottom plates are still on vbuf. One-cycle sampling is a planted fault.
+     - row ``logic_bench``; fault ``sar_short_sampling``
+   * - 21
+     - The model's window and offset come from two trip levels taken at 0 and 70 C, so the offset's drift of about 22 uV over temperature and the termination unit's 1024/1025 scaling land in the fitted VREFP (199.84 mV against the 200.1 mV tap) and in an offset of 351 uV, larger than either measured trip.
+     - minor
+     - Kept. The fitted VREFP and offset are the converter's effective window and offset over 0 to 70 C, which is what the trimmed reading depends on, and the model's 35 C code equals the chain's without being fitted there. The datasheet names them so. A drift that made the fitted window implausible stops the bench with a message, which is a failure and not a pass.
+     - bench figures ``trip_offset_0c_uv``, ``trip_offset_70c_uv``; row ``model_codes``
+   * - 22
+     - The flow's slow view, ss at 1.60 V and 100 C, is not the slow bound at 1.6 V: ss at -40 C gave 0.26 ns less setup slack and 0.09 ns of hold slack on a removal check of the reset synchroniser, against the 0.13 ns that the bench printed.
+     - minor
+     - The slow view is now ss at 1.60 V and -40 C, for the flow's repair and for the bench. There is no 1.98 V view, so the 5 % early derate on the 1.95 V view stands for the top of the supply range.
+     - rows ``logic_setup_slack``, ``logic_hold_slack``
+   * - 23
+     - The model bench's time limit was 30 minutes against the 6 minutes of the plan, so a fivefold slowdown would still pass.
+     - minor
+     - The limit is 10 minutes. The bench took 2 min 45 s on a quiet machine and 4 min 4 s under load.
+     - the model bench's time limit; CI time
+
+The reviewer found no fault in the SAR sequences (START 1 ns before and after an edge, resets in B9, in B4 for half a cycle and with DONE high, back-to-back conversions, DONE and VALID, codes at both ends), in the runner's handling of a cut run, in the model bench's isolation from other benches, in the cmp input constraint and the asynchronous inputs' false hold paths, in the setup slack against the flow's own final report, or in the power figure's corner, activity and scope.

@@ -1,0 +1,51 @@
+elbtherm model bench, whole chain at 0 20 50 70 C, one conversion from tracking each
+* The model command puts the kit, the cells, the window taps, the top level and the transient
+* settings ahead of this body. Sources, loads and timing are those of the chain bench.
+
+* supplies, taps and bias
+vdd vdd 0 {vdd}
+vsens vsens 0 {vsens}
+vrefp_tap refp_ladder 0 {vrefp_level}
+rrefp_tap refp_ladder vrefp 10k
+vrefn_tap refn_ladder 0 {vrefn_level}
+rrefn_tap refn_ladder vrefn 10k
+ibias ibias 0 100n
+rbias ibias 0 50meg
+
+* clock, start and reset through kit inverters
+* The first conversion runs from 3 to 15 periods with the array tracking vbuf before it.
+vclk clk_source 0 pulse(0 {vdd} {clock_period/2} 5n 5n {clock_period/2-5n} {clock_period})
+vstart start_source 0 pwl(0 {vdd} {clock_period/4} {vdd} {clock_period/4+5n} 0)
+vrst rst_source 0 pwl(0 {vdd} {0.25*clock_period} {vdd} {0.25*clock_period+5n} 0)
+xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
+xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
+xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
+
+xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done valid elbtherm
+
+* output loads
+cload_code9 code9 0 10f
+cload_code8 code8 0 10f
+cload_code7 code7 0 10f
+cload_code6 code6 0 10f
+cload_code5 code5 0 10f
+cload_code4 code4 0 10f
+cload_code3 code3 0 10f
+cload_code2 code2 0 10f
+cload_code1 code1 0 10f
+cload_code0 code0 0 10f
+cload_done done 0 10f
+cload_valid valid 0 10f
+
+.control
+set num_threads=1
+save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+* Each run stops half a cycle into the next conversion's bit cycles, as in the chain bench,
+* because the logic model carries its last outputs into the next transient.
+let tracking_stop = 17.5 * clock_period
+foreach temperature 0 20 50 70
+  option temp=$temperature
+  tran $&tran_step $&tracking_stop 0 $&tran_max
+  write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+end
+.endc

@@ -72,7 +72,7 @@ On a fresh machine with the EDA tools of the build image, both commands install 
 | DONE | output | VDD logic | high for one CLK cycle when CODE is new |
 | VALID | output | VDD logic | set by the first DONE after reset, cleared by reset |
 
-START passes two flops before the state machine sees it, so the first conversion starts on the third rising CLK edge after START rises (the second, if START rose well ahead of an edge). The reset is asserted at once and released two CLK edges after RST_N rises. RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them drops out, because the sensor needs that long to settle and a conversion before that would set VALID on a false reading.
+START passes two flops before the state machine sees it, so S1 of the first conversion begins on the third rising CLK edge after START rises, and DONE follows on the fifteenth. The reset is asserted at once and released two CLK edges after RST_N rises. RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them drops out, because the sensor needs that long to settle and a conversion before that would set VALID on a false reading.
 
 ## Conversion
 

@@ -131,3 +131,19 @@ The first start-up runs of the candidate sweep took their final level from an op
 ## Stuck comparator after the reset run
 
 In the whole run of the models configuration (`signoff run signoff/elbtherm.toml`, extracted sensor and buffer) the 35 C reading at 1.62 V came out as 512 at sf and 1023 at fs, the codes of a comparator that never changes its decision, while the same transient at 1.8 V gave 246 and 769. A second run of the same deck at sf and fs gave 246 and 769 for both, and the crossings run once lost a DONE in the same place, so the fault does not repeat. It appeared only in the transient that followed the reset run, which stops in the third conversion with trial bits that depend on the code, while every other run stops at the same point of its second conversion. The Verilator shim carries its last reported outputs from one transient to the next, so that run leaves a state behind that no other run does. The reset run now comes last in the chain deck.
+
+## Unknown check on a concatenation in Icarus
+
+Icarus 13 reported `$isunknown({a, b})` as unknown for every concatenation, even of known signals, so the reset test flagged outputs that were defined. The reset test checks each output on its own.
+
+## Counter folded in a timed loop in Verilator
+
+In Verilator 5.046 a run counter inside a `while` loop with `continue`, in an `initial` block with delays, was folded to a constant, and the model's driver printed `model runs 0` after a full run. The loop is written without `continue`.
+
+## Slow Liberty view of the logic
+
+The flow first took sky130_fd_sc_hd at ss, 1.60 V and 100 C as its slow view. At 1.60 V the cells are slower cold, and ss at -40 C gave less setup slack and 0.09 ns of hold slack on a removal check of the reset synchroniser, against 0.13 ns at the views that the flow had repaired. The slow view is now ss at -40 C.
+
+## Error budget with one reading
+
+With the noise of one reading at 3 sigma (0.72 C at tt, estimate from `.noise`) the typical budget sums to 1.86 C against the 1.5 C allowance (`make budget`). The curvature term is 0.59 C against 0.40 C and the noise term 0.72 C against 0.50 C, both because the core falls by 0.29 mV/C where the plan assumed 0.42 mV/C. The locked rows use noiseless conversions and hold. With the reading averaged over 16 conversions the typical sum is 1.32 C, so the datasheet states both and recommends the average where 1.5 C is needed.
