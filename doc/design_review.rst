@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by readers who had no part in it, and so were the first built state of the monitor, the revised plan, and the model, logic benches and flow. The tables follow the reviews' own numbering; P1 to P3 are three further findings on the first plan, which the later reviews do not number. Each finding below held for the plan or the build as it then stood. The table gives the failing case, its severity, the change made or planned and the bench or row that covers it now. Where the fix belongs to the weak-inversion core, the five-transistor buffer or the drawn core, which are not built yet, the row says so.
+The plan was reviewed against the specification by readers who had no part in it, and so were the first built state of the monitor, the revised plan, and the model, logic benches and flow. The tables follow the reviews' own numbering; P1 to P3 are three further findings on the first plan, which the later reviews do not number. Each finding below held for the plan or the build as it then stood. The table gives the failing case, its severity, the change made or planned and the bench or row that covers it now.
 
 Review of the architecture
 --------------------------
@@ -44,12 +44,12 @@ Review of the architecture
      - Reset holds CODE at 0, which reads as over-temperature, and nothing marked it as invalid.
      - moderate
      - VALID output, set by the first DONE after reset and cleared by reset.
-     - ``chain`` post (VALID low before the first DONE, high at each DONE); reset test in Icarus not built yet
+     - ``chain`` post (VALID low before the first DONE, high at each DONE); rows ``logic_bench``, ``logic_reset``
    * - 7
      - The converter floors and a bench or model written with rounding disagrees on half the codes.
      - moderate
      - The logic floors, and the trim removes the half-code offset.
-     - ``tests/cases/sar_cosim_smoke.sp`` (0.587 of the window gives 601); model row not built yet
+     - ``tests/cases/sar_cosim_smoke.sp`` (0.587 of the window gives 601); rows ``logic_codes``, ``model_agreement``, ``model_codes``
    * - P1
      - Trim and readings shared one VDD, so an offset of the comparator that moves with the supply was never seen.
      - serious
@@ -59,12 +59,12 @@ Review of the architecture
      - A conversion started before the sensor has settled sets VALID on a reading far off the temperature.
      - moderate
      - RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them drops out. The interface table states it, and the start-up row holds the settling to 2 ms.
-     - row ``startup``; datasheet not built yet
+     - row ``startup``; the datasheet's start-up and reset rules
    * - P3
      - START raised within a setup time of CLK, or RST_N released on a rising edge, could leave the state register split.
      - serious
      - START passes two flops and the reset release passes a two-flop synchroniser, so the state is a counter that only the synchronised start advances. A conversion starts on the third rising edge after START.
-     - ``tests/cases/sar_cosim_smoke.sp``; slack rows of the routed logic not built yet
+     - ``tests/cases/sar_cosim_smoke.sp``; START 1 ns before and after an edge in the logic bench; rows ``logic_setup_slack``, ``logic_hold_slack``
 
 Review of the first build
 -------------------------

@@ -14,7 +14,7 @@ elbtherm is a die-temperature monitor IP for the sky130 analog island of a batte
 
 ## Results
 
-The sensor and the buffer are drawn, and every row below simulates their extracted netlists with the DAC and comparator as schematics ("extracted" in the table). Every figure comes from the run of `.ci/run` on a clean clone that ended SIGNOFF OPEN for signoff/elbtherm.toml and SIGNOFF PASS for signoff/elbtherm_sensor.toml and signoff/elbtherm_buffer.toml, in 14 min 10 s on 8 cores.
+The sensor and the buffer are drawn, and every row below simulates their extracted netlists with the DAC and comparator as schematics ("extracted" in the table). Every figure comes from the run of `.ci/run` on a clean clone of commit 23591eb that ended SIGNOFF PASS for signoff/elbtherm.toml, signoff/elbtherm_sensor.toml and signoff/elbtherm_buffer.toml, in 26 min 45 s on 8 cores. The datasheet (doc/datasheet.md) gives the figures at each corner.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
@@ -29,16 +29,23 @@ The sensor and the buffer are drawn, and every row below simulates their extract
 | buffer_stability | 60 deg | 73.4 deg | extracted | loop bench, 0 and 70 C |
 | startup | 2000 us | 1072 us (ss, 0 C) | extracted | startup bench, both supply orders |
 | comparator_decision | 0.25 LSB | 0.12 LSB at every corner and supply | schematic | comparator bench on 1.62, 1.8 and 1.98 V |
-| startup of the drawn sensor | 2000 us | 1025 us (ss, 0 C); cell 5653 um2, 675 fF of wiring | extracted | sensor_startup bench, signoff/elbtherm_sensor.toml |
-| stability of the drawn buffer | 60 deg | 73.3 deg; cell 2630 um2, 269 fF of wiring | extracted | buffer_loop bench, signoff/elbtherm_buffer.toml |
-| power | 3 uW | analog share 1.76 uW at tt, 25 C (buffer with IBIAS 1.35, comparator with its reference copy 0.39, DAC 0.014, interface buffers 0.012, sensor 0.003); the logic share is not measured yet | extracted | power bench at tt |
-| model_agreement, logic rows | | not built yet | | |
+| power | 3 uW | 2.19 uW at tt, 25 C: analog 1.76 (buffer with IBIAS 1.35, comparator with its reference copy 0.39, DAC 0.014, interface buffers 0.012, sensor 0.003), routed logic 0.43 | extracted, routed logic | power bench at tt |
+| model_agreement | 0.5 C at tt | 0 C | model against extracted | model bench at tt |
+| model_codes, model_fit (own rows) | 1 code, 61 uV | 0 codes, 34 uV | model against extracted | model bench at tt |
+| logic_bench, logic_codes | 0 failures, 1024 codes | 0, 1024 | model and RTL | logic bench (Icarus) |
+| logic_reset | 0 unknowns | 0 | RTL | logic bench (Icarus) |
+| logic_setup_slack, logic_hold_slack | 0 ns | 1165.5 ns (ss), 0.17 ns (ff) | routed logic | flow bench, ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate |
+| logic_route | 0 | 0 | routed logic | flow bench |
+| startup of the drawn sensor | 2000 us | 1025 us (ss, 0 C); cell 5653 um2 | extracted | sensor_startup bench, signoff/elbtherm_sensor.toml |
+| stability of the drawn buffer | 60 deg | 73.3 deg; cell 2630 um2 | extracted | buffer_loop bench, signoff/elbtherm_buffer.toml |
 
-The bare core falls by 0.287 mV/C at tt and 0.276 mV/C at ss, and bows after its own trim by 0.46 C at tt and 0.83 C at ss (sensor bench, extracted, `make test`). Its lower device stays at 24 /V of gm/ID or more and its upper one at 16.5 /V or more. The buffer's own share of the bow is 0.07 to 0.31 C (window bench, extracted, one seed at each corner). The comparator trips at +135, +210 and +300 uV at 1.62, 1.8 and 1.98 V at tt and between +90 and +495 uV over the corners, and decides every step of a 15 uV grid in order, against a quarter code of 30.5 uV, at 0.22 to 0.28 s of wall time per simulated microsecond. One reading carries an estimated 70.8 uV of noise at tt (0.24 C rms at the corner's slope) and up to 80.3 uV at ff (noise bench, estimates from `.noise`). The bare core is shown below over temperature at the five corners (`make plots`, schematic, which gives the extracted levels within 0.12 mV).
+Four planted faults are caught in the same run: the comparator's latch reset on the wrong clock phase (comparator_decision), the sensor's lower device with half its fingers in schematic and layout alike (window_top, 3.4 % at fs), and two faults of the SAR logic, a bit kept on the wrong comparator sense and one sampling cycle in place of two (logic_bench). A fifth, one input unit of the buffer's pair left off its line in the layout, is caught by LVS in signoff/elbtherm_buffer.toml.
+
+The bare core falls by 0.287 mV/C at tt and 0.276 mV/C at ss, and bows after its own trim by 0.46 C at tt and 0.83 C at ss (sensor bench, extracted, `make test`). Its lower device stays at 24 /V of gm/ID or more and its upper one at 16.5 /V or more. One reading carries an estimated 70.8 uV of noise at tt (0.24 C rms at the corner's slope) and up to 80.3 uV at ff (noise bench, estimates from `.noise`). The error budget at every corner, the model's long records and the plots are in the datasheet.
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
-The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
+signoff/pending, which CI prints, holds the one part of the specification that is not built yet, the thermal alert.
 
 ## Sign-off
 
@@ -54,29 +61,15 @@ On a fresh machine with the EDA tools of the build image, both commands install 
 | `make test` | runs pytest, the sensor and noise benches at every corner, and `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the sensor and the buffer with their Magic scripts into build/layout/ |
 | `make crossings` | runs the shortest bench of each block at the four crossings outside CI (doc/crossings.md) |
+| `make flow` | takes the SAR logic through the PDK's stock OpenROAD flow into build/flow/ (part of the build) |
+| `make budget` | runs the figure benches at every corner and the mismatch run at tt, and prints the error budget |
+| `make model-records` | fits the model at tt and records its fine temperature sweep and every code's transition in build/model/ |
 
 `.ci/run` installs what it uses and calls `make test`. `make sensor-candidates` repeats the bare-core sweep that chose the sensor devices.
 
 ## Interface
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | buffer, comparator, switch drivers and logic |
-| VSENS | supply | 0.9 V | reference tap that powers the sensor core alone |
-| VREFP, VREFN | input | 0.2001 V and 0.0751 V | top and bottom of the conversion window, taps of at most 10 kOhm |
-| IBIAS | input | 100 nA drawn out of the pin | bias of the buffer, from a PMOS diode at about VDD - 0.6 V |
-| CLK | input | 120 kHz | bit clock |
-| START | input | VDD logic | conversions repeat while START is high |
-| RST_N | input | VDD logic | asynchronous reset, released through a two-flop synchroniser |
-| CODE[9:0] | output | VDD logic | result, floor(1024 (vbuf - VREFN)/(VREFP - VREFN)), updated with DONE |
-| DONE | output | VDD logic | high for one CLK cycle when CODE is new |
-| VALID | output | VDD logic | set by the first DONE after reset, cleared by reset |
-
-START passes two flops before the state machine sees it, so S1 of the first conversion begins on the third rising CLK edge after START rises, and DONE follows on the fifteenth. The reset is asserted at once and released two CLK edges after RST_N rises. RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them drops out, because the sensor needs that long to settle and a conversion before that would set VALID on a false reading.
-
-## Conversion
-
-A conversion is 12 CLK cycles (100 us). In S1 and S2 every bottom plate is on vbuf and the top plate on VREFN. On the rising edge that ends S2 the DAC's drivers open the top plate, then release the bottom plates, then close the reference switches, each a few ns apart. In B9 to B0 the trial bit goes to VREFP with the bits already decided, cmp_clk is high in the second half of the cycle, and the bit is kept on the next rising edge when the top plate lies below VREFN. On the edge after B0 CODE and DONE update, VALID is set, and the next conversion starts if START is high. In idle and in reset the array tracks vbuf.
+The pins, the conversion sequence, the start-up and reset rules and the trim procedure are in the datasheet, doc/datasheet.md.
 
 ## Blocks
 
@@ -86,7 +79,8 @@ A conversion is 12 CLK cycles (100 us). In S1 and S2 every bottom plate is on vb
 | Buffer | design/elbtherm_buffer.sch, layout/elbtherm_buffer.tcl | five-transistor follower: pfet_01v8 input pair in its own well (common centroid), nfet_01v8 mirror, 1:5 tail mirror from IBIAS, 1 pF MIM load; drawn |
 | DAC | design/elbtherm_dac.sch | 10-bit binary array of 6.1 fF MIM units plus a termination unit, NMOS switches, break-before-make drivers from kit cells |
 | Comparator | design/elbtherm_comparator.sch | PMOS-input StrongARM whose reference input holds a sampled copy of the top plate, tail reset while CLK is low, self-timed tail cut and a NAND latch on OUT |
-| SAR logic | rtl/sar_ctrl.sv | sequencer, synchronisers, floor code, DONE and VALID; run in ngspice through d_cosim with Verilator (rtl/sar_cosim.v) |
+| SAR logic | rtl/sar_ctrl.sv, flow/ | sequencer, synchronisers, floor code, DONE and VALID; run in ngspice through d_cosim with Verilator (rtl/sar_cosim.v), and placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (flow/config.mk) |
+| Model | model/elbtherm.sv | real-number model of the core, buffer, window and converter around the same SAR logic, with its driver model/elbtherm_model_tb.sv |
 | Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads to the blocks not drawn yet; its body, elbtherm_core, has one supply pin for each block so that the power bench can split the power |
 
 The Makefile netlists each schematic with xschem into build/netlist/, draws the sensor and buffer with Magic into build/layout/ (`make layout`) and builds the logic model with ngspice's vlnggen into build/cosim/. Each drawn cell is one Magic script that places the kit's device cells by loops, with a dummy finger at both ends of every matched row. The sensor, the buffer and the whole monitor each have a configuration in signoff/: the two drawn cells pass DRC in KLayout and Magic, LVS and their own row there, and the models configuration simulates their extracted netlists in every bench.
@@ -97,10 +91,11 @@ The Makefile netlists each schematic with xschem into build/netlist/, draws the 
 
 ## Measurement
 
-The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. The comparator bench's post (`python3 -m elbtherm.runtime`) prints its wall time per simulated microsecond. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
+The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. The comparator bench's post (`python3 -m elbtherm.runtime`) prints its wall time per simulated microsecond. The command benches are elbtherm.model (block runs, the fit, the model in Icarus and the chain at 0, 20, 50 and 70 C), elbtherm.logic (the self-checking testbench benches/sar_logic_tb.sv and the reset test benches/sar_reset_tb.sv in Icarus) and elbtherm.flow (slack at both Liberty views and the router's violations on the routed database), and the power deck's post is elbtherm.power (OpenSTA on the routed netlist). elbtherm.budget prints the error budget. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
 
 ## Documents
 
+- doc/datasheet.md: the reference manual of the IP, with results at every corner, the error budget, power and the model
 - doc/sensor.md: choice of the sensor devices from the bare-core sweep
 - doc/crossings.md: the shortest bench of each block at the crossings of the corners' ranges
 - doc/design_review.rst: findings of the plan's reviews and what covers each

@@ -1,0 +1,177 @@
+# elbtherm die-temperature monitor
+
+elbtherm is a die-temperature monitor IP for the sky130 analog island of a battery-charger power-management chip. It reads the die temperature from 0 to 70 C for the charger's thermal policy and throttle telemetry, with an error of at most 3 C at every corner after a two-point trim at 0 and 70 C. A two-transistor CTAT core turns temperature into a voltage, a unity buffer copies it onto a 10-bit binary capacitor DAC, and a StrongARM comparator under SAR logic converts it at 10 kS/s. The code falls as temperature rises.
+
+## Block diagram
+
+```
+ VSENS ─┬────────────┐             VDD domain
+        │ pfet_01v8  │   buffer             DAC, bottom-plate sampling          comparator
+        │ nfet_01v8  ├─vctat─►(+) 5T OTA ─vbuf─► 1024 Cu on vbuf|VREFP|VREFN ─top─►(−) StrongARM ─cmp─┐
+        │ 1 pF       │        (−)◄──┘  1 pF                          VREFN ────►(+) + SR latch      │
+ VSS ───┴────────────┘         IBIAS mirror          ▲ sample, sample_top, dac[9:0]   ▲ cmp_clk     │
+                                                     └─────── SAR logic (rtl/sar_ctrl.sv) ◄──────────┘
+                                        CLK, START, RST_N ─►           ─► CODE[9:0], DONE, VALID
+```
+
+The sensor is a diode-connected pfet_01v8 (16 fingers of 4/16 um, body on VSENS) on a diode-connected nfet_01v8 (32 fingers of 48/0.5 um), both in weak inversion at every corner and temperature, with a 1 pF MIM filter on their midpoint vctat. The buffer is a five-transistor follower with a pfet_01v8 input pair in its own well, an nfet_01v8 mirror and a tail mirrored 1:5 from IBIAS. The DAC is a binary array of 1024 MIM units of 6.1 fF plus a termination unit, sampled on its bottom plates with the top plate on VREFN. The comparator's reference input holds VREFN sampled onto a copy of the array, so the kick-back of each decision is common-mode.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | buffer, comparator, switch drivers and logic |
+| VSENS | supply | 0.9 V at every corner | reference tap that powers the sensor core alone |
+| VREFP | input | 0.2001 V, source impedance at most 10 kOhm | top of the conversion window |
+| VREFN | input | 0.0751 V, source impedance at most 10 kOhm | bottom of the conversion window and top-plate reference |
+| IBIAS | input | 100 nA drawn out of the pin | bias of the buffer, from a PMOS diode at about VDD - 0.6 V |
+| CLK | input | 120 kHz, VDD logic levels | bit clock |
+| START | input | VDD logic | conversions repeat while START is high |
+| RST_N | input | VDD logic, active low | asynchronous reset, released through a two-flop synchroniser |
+| CODE[9:0] | output | VDD logic, 10 fF load | result, updated with DONE |
+| DONE | output | VDD logic | high for one CLK cycle when CODE is new |
+| VALID | output | VDD logic | set by the first DONE after reset, cleared by reset |
+
+## Conversion
+
+A conversion takes 12 CLK cycles (100 us at 120 kHz), so back-to-back conversions give 10 kS/s.
+
+| Cycle | Action |
+|---|---|
+| S1, S2 | sample and sample_top are high. Every bottom plate is on vbuf and the top plate is on VREFN. Both fall on the rising edge that ends S2, where the DAC's drivers open the top plate first, then release the bottom plates, then close the reference switches. |
+| B9 to B0 | on the rising edge the trial bit goes to VREFP with the bits already decided, cmp_clk is high in the second half of the cycle, and on the next rising edge the bit is kept when the top plate lies below VREFN, that is when vbuf lies above the trial level. |
+| end | on the rising edge after B0, CODE and DONE update, VALID is set, and S1 of the next conversion begins if START is high. |
+
+The code is floor(1024 (vbuf - VREFN)/(VREFP - VREFN)), limited to 0 to 1023. START passes two flops, so S1 of the first conversion begins on the third rising CLK edge after START rises, wherever in the cycle START rose, and DONE rises on the fifteenth. After reset the same holds from the rise of RST_N. In idle and in reset the array tracks vbuf, so the first conversion after a reset, even one that cut a conversion short, is as good as the next.
+
+## Start-up and reset
+
+RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them leaves its range. The buffered output settles within 0.1 mV of its final value 1.07 ms after the supply ramps at ss and 0 C, the slowest case, from either supply order, and a conversion before that would set VALID on a false reading. RST_N is asserted at once and released two rising CLK edges after it rises. Reset clears the bits, cmp_clk, CODE, DONE and VALID, so a thermal policy must ignore CODE while VALID is low.
+
+## Trim
+
+Each part is trimmed at two temperatures, 0 C and 70 C, from the average of 16 conversions at each. With the averaged codes c0 and c70 the reading of a code c is
+
+    T = 70 C x (c0 - c)/(c0 - c70)
+
+The trim removes the gain and offset of the core, the buffer, the DAC and the comparator, and the half code of the floor. What remains is the curvature of the core and the buffer, quantization, settling, mismatch residue and noise, as budgeted below.
+
+## Performance
+
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 23591eb, which ended SIGNOFF PASS for all three configurations in 26 min 45 s on 8 cores. The sensor and the buffer are simulated from their extracted layouts and the DAC and comparator from their schematics ("extracted" below). Chain figures are single noiseless conversions.
+
+| Corner | Process, VDD, temperature | Codes at 0, 20, 35, 50, 70 C | Trimmed error | Resolution | Window top, bottom (3 sigma) |
+|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 25 C | 590, 542, 506, 470, 421 | 0.62 C | 0.414 C/code | 39.6 %, 38.9 % |
+| ss | ss, 1.62 V, 0 C, high R and C | 625, 581, 546, 510, 463 | 0.99 C | 0.432 C/code | 36.2 %, 42.9 % |
+| ff | ff, 1.98 V, 70 C, low R and C | 551, 502, 464, 427, 377 | 0.80 C | 0.402 C/code | 43.1 %, 34.9 % |
+| sf | sf, 1.62 V, 0 C | 327, 281, 246, 211, 165 | 0.12 C | 0.432 C/code | 65.3 %, 13.9 % |
+| fs | fs, 1.62 V, 70 C | 854, 806, 769, 732, 683 | 1.02 C | 0.409 C/code | 13.6 %, 64.5 % |
+
+The trimmed error is the worst of the readings at 20, 35 and 50 C and of 35 C on 1.62 V and 1.98 V, against the trim at the corner's own supply (chain bench). The window margins are 3 sigma of 40 mismatch samples at 0 and 70 C (window bench). The corner names the process, supply and temperature at which the other benches run. The chain and window benches sweep temperature themselves.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| trimmed error, typical | 1.5 C | 0.62 C | chain bench at tt, extracted |
+| trimmed error, every corner | 3.0 C | 1.02 C (fs) | chain bench, extracted |
+| resolution | 0.5 C/code | 0.432 C/code (ss, sf) | chain bench, extracted |
+| output sigma at 25 C before trim | 4 mV | 1.07 mV | spread bench, 40 samples at tt, extracted |
+| trimmed error at 35 C over mismatch | 1.5 C, 3 sigma | -0.28 C (mean -0.26 C, 3 sigma 0.02 C) | spread bench, 40 samples at tt, extracted |
+| buffer phase margin, DAC on and off | 60 deg | 73.4 deg (fs, 70 C) | loop bench at 0 and 70 C, extracted |
+| start-up to 0.1 mV | 2000 us | 1072 us (ss, 0 C) | startup bench, both supply orders, extracted |
+| comparator decisions | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator bench, schematic |
+| total power | 3 uW | 2.19 uW | power bench at tt, extracted, with the routed logic |
+| model against transistors | 0.5 C | 0 C (equal codes at 0, 20, 50 and 70 C) | model bench at tt |
+
+The bare core falls by 0.276 (ss) to 0.296 (ff) mV/C, sits between 0.092 V (sf, 70 C) and 0.176 V (fs, 0 C), and bows by 0.46 C at tt and 0.83 C at ss after its own trim (sensor bench, extracted). The buffer adds an opposite bow of 0.07 to 0.31 C. The drawn sensor is 5653 um2 and the drawn buffer 2630 um2.
+
+![vctat of the bare core at the five corners](sensor_vctat.png)
+
+The plot is made by `make plots` (tools/plot_sensor.py) from the sensor's schematic, which gives the extracted levels within 0.12 mV.
+
+## Error budget
+
+The budget below splits the trimmed-error allowance at each corner. It is printed by `make budget` (elbtherm.budget) at commit 23591eb, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with the sensor and buffer extracted. All terms are in C.
+
+| Corner | Curvature | Quantization | Settling | Mismatch | Noise, one reading | Total | Allowance | Total, 16 averaged |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.59 | 0.42 | 0.10 | 0.02 | 0.72 | 1.86 | 1.5 | 1.32 |
+| ss | 0.96 | 0.43 | 0.11 | 0.02 | 0.66 | 2.18 | 3.0 | 1.69 |
+| ff | 0.34 | 0.41 | 0.10 | 0.02 | 0.80 | 1.67 | 3.0 | 1.07 |
+| sf | 0.75 | 0.43 | 0.11 | 0.02 | 0.71 | 2.03 | 3.0 | 1.49 |
+| fs | 0.49 | 0.41 | 0.10 | 0.02 | 0.77 | 1.79 | 3.0 | 1.21 |
+
+Curvature is the bare core's worst trimmed error plus the buffer's bow at 35 C, taken with both signs adding although the two oppose. Quantization is one code at the corner's resolution, for the reading and both trim points. Settling is a quarter code, the plan's bound for the sampling network from any previous state. The chain's two codes after a reset at 70 C agree within one code at every corner, which is as fine as the chain can show it. Mismatch is 3 sigma of the trimmed error at 35 C over 40 samples at tt. Noise is 3 sigma of one reading.
+
+The noise of one reading is an estimate from `.noise` (noise bench): 70.8 uV rms at tt (0.24 C rms at the corner's slope) and at most 80.3 uV at ff (0.27 C rms). Averaged over 16 conversions it falls to 0.06 C rms at tt. With single readings the typical total exceeds the 1.5 C allowance because the core's slope is 0.29 mV/C against the 0.42 mV/C that the allowance assumed, so an application that needs 1.5 C at 25 C should average 16 conversions (1.6 ms). The trim points are taken from 16-conversion averages in any case.
+
+## Power
+
+At tt, 25 C, 1.8 V and 10 kS/s in back-to-back conversion the monitor takes 2.19 uW (power bench, extracted sensor and buffer).
+
+| Part | Power |
+|---|---|
+| buffer with its IBIAS mirror | 1.347 uW |
+| comparator with its reference copy | 0.386 uW |
+| DAC and tap charge | 0.014 uW |
+| interface buffers at the logic | 0.012 uW |
+| sensor, from VSENS | 0.003 uW |
+| SAR logic, routed | 0.429 uW (internal 0.313, switching 0.115, leakage 0.001) |
+| total | 2.19 uW |
+
+The logic's share is OpenSTA's report on the routed netlist with the typical Liberty (tt, 25 C, 1.80 V) and the flow's extracted parasitics, with the activity of five back-to-back conversions at 120 kHz simulated in Icarus on the routed netlist with the PDK's cell models.
+
+## SAR logic
+
+rtl/sar_ctrl.sv is synthesised to sky130_fd_sc_hd and placed and routed by the PDK's stock OpenROAD flow (`make flow`, flow/config.mk), timed and repaired at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C with a 5 % derate. At 1.60 V the cells are slower cold than hot, so the cold ss view bounds 0 to 70 C. There is no 1.98 V view, and the 5 % early derate on the 1.95 V view stands for the top of the supply range.
+
+| Figure | Limit | Value |
+|---|---|---|
+| cells after synthesis | | 136, of which 33 flops |
+| placed area | | 1813 um2 in a die of 62.8 um square |
+| worst setup slack | 0 ns | 1165.5 ns (ss) |
+| worst hold slack | 0 ns | 0.17 ns (ff) |
+| violations left by the router | 0 | 0 |
+
+The cmp input is constrained to settle within 3 us of the falling CLK edge that raises cmp_clk. The figures come from the flow bench of the same CI run on the routed database.
+
+## Model
+
+model/elbtherm.sv is a real-number SystemVerilog model of the monitor, driven by the SAR logic itself. Its front end is
+
+    vctat = CORE_LEVEL + CORE_SLOPE (T - 35 C) + CORE_CURVATURE (T - 35 C)^2
+    vbuf  = CORE_LEVEL + BUFFER_OFFSET + BUFFER_GAIN (vctat - CORE_LEVEL) + BUFFER_CURVATURE (vctat - CORE_LEVEL)^2
+
+and its converter holds vbuf when sample_top falls and keeps a bit when the held value lies more than COMPARATOR_OFFSET above the trial level VREFN + (VREFP - VREFN) d/1024. The model bench fits the parameters at the corner in hand from operating points of the extracted sensor and buffer at 0 to 70 C and from the trip levels of one trial code at 0 and 70 C on the whole converter path, and runs the transistor chain at 0, 20, 50 and 70 C beside the model.
+
+| Parameter | Value at tt |
+|---|---|
+| CORE_LEVEL | 133.79 mV |
+| CORE_SLOPE | -287.6 uV/C |
+| CORE_CURVATURE | -92.1 nV/C2 |
+| BUFFER_OFFSET | 3.38 mV |
+| BUFFER_GAIN | 1.022 |
+| BUFFER_CURVATURE | 0.378 /V |
+| VREFN | 75.1 mV |
+| VREFP, effective | 199.84 mV |
+| COMPARATOR_OFFSET, effective | 351 uV |
+
+VREFP and COMPARATOR_OFFSET are the converter's effective window and offset, not the tap and the comparator alone. The trips lie 203 uV (0 C) and 245 uV (70 C) above the nominal trial levels, and the array's termination unit scales the trial levels by 1024/1025, so both land in these two parameters. The model's vbuf lies within 34 uV of the block runs, its codes equal the chain's at all four temperatures, and its 35 C code equals the chain's 506 without being fitted there.
+
+The long records are taken on the model (`make model-records`, at commit 23591eb, tt parameters). Over 0 to 70 C in 0.1 C steps the model's trimmed error is at most -0.47 C (at 42.3 C) and 0.23 C rms, which is curvature and quantization alone. Its converter has all 1023 transitions with no missing code (vbuf steps of 1/64 code), DNL and INL below 1e-5 LSB, as an ideal array and one offset give.
+
+![trimmed error of the model from 0 to 70 C](model_trim_error.png)
+
+The plot is made by `make model-records` (tools/plot_model.py).
+
+## Layout
+
+The sensor and the buffer are each drawn by one Magic script (layout/elbtherm_sensor.tcl, layout/elbtherm_buffer.tcl) and pass DRC and LVS in their own configurations. The sensor's fingers lie in rows with a dummy at both ends, and the buffer's input pair is a common centroid (DABBAD).
+
+![sensor layout](sensor_layout.png)
+
+![buffer layout](buffer_layout.png)
+
+## Limitations
+
+The DAC and the comparator are not drawn yet, so their wiring is an estimate. The core's bow (0.46 C at tt, 0.83 C at ss), its level (0.092 V at sf and 70 C) and the upper device's gm/ID (16.5 /V at 70 C) miss the plan's targets of 0.3 C, 1.0 C, 0.15 V and 20 /V, and the follower settles a 200 mV step at ss, 70 C and high C in 14.6 us against the 12 us budgeted, within the 16.7 us of sampling. The logic's 0.43 uW exceeds its 0.4 uW share of the power plan, within the total. No thermal alert is provided yet.
