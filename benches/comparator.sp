@@ -38,8 +38,8 @@ xsample sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xmsb msb_source 0 0 vdd vdd msb sky130_fd_sc_hd__buf_2
 xcmp_clk cmp_clk_source 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
-xdac vdd 0 vin vrefp vrefn top sample sample msb 0 0 0 0 0 0 0 0 0 elbtherm_dac
-xcomparator vdd 0 vrefn top cmp_clk out elbtherm_comparator
+xdac vdd 0 vin vrefp vrefn top sample sample msb 0 0 0 0 0 0 0 0 0 top_on elbtherm_dac
+xcomparator vdd 0 vrefn top cmp_clk top_on out elbtherm_comparator
 xwire_vin vin 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xwire_refn vrefn 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xwire_refp vrefp 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield

@@ -17,7 +17,7 @@ vsample sample 0 {sampling*vdd}
 xsensor vsens 0 vctat elbtherm_sensor
 vprobe vctat vin dc 0 ac 1
 xbuffer vdd 0 ibias vin vbuf elbtherm_buffer
-xdac vdd 0 vbuf vrefp vrefn top sample sample 0 0 0 0 0 0 0 0 0 0 elbtherm_dac
+xdac vdd 0 vbuf vrefp vrefn top sample sample 0 0 0 0 0 0 0 0 0 0 top_on elbtherm_dac
 xwire_vbuf vbuf 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 
 .control

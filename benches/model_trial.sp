@@ -16,8 +16,8 @@ rbias ibias 0 50meg
 * analog path of the top level
 xsensor vsens 0 vctat elbtherm_sensor
 xbuffer vdd 0 ibias vctat vbuf elbtherm_buffer
-xdac vdd 0 vbuf vrefp vrefn top sample sample_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 elbtherm_dac
-xcomparator vdd 0 vrefn top cmp_clk cmp_out elbtherm_comparator
+xdac vdd 0 vbuf vrefp vrefn top sample sample_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 top_on elbtherm_dac
+xcomparator vdd 0 vrefn top cmp_clk top_on cmp_out elbtherm_comparator
 xwire_vbuf vbuf 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xwire_refn vrefn 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 xwire_refp vrefp 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield

@@ -18,7 +18,7 @@ btemperature temperature 0 v={temper}
 xsensor vsens 0 vctat elbtherm_sensor
 vprobe vctat vin dc 0 ac 1
 xbuffer vdd 0 ibias vin vbuf elbtherm_buffer
-xdac vdd 0 vbuf vrefp vrefn top vdd vdd 0 0 0 0 0 0 0 0 0 0 elbtherm_dac
+xdac vdd 0 vbuf vrefp vrefn top vdd vdd 0 0 0 0 0 0 0 0 0 0 top_on elbtherm_dac
 xwire_vbuf vbuf 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 icore_probe 0 vctat dc 0 ac 1
 
@@ -28,7 +28,7 @@ icore_probe 0 vctat dc 0 ac 1
 * sampled gate at VREFN, since its leakage would otherwise pull it towards VSS.
 vcmp_cm cmp_cm 0 {vrefn_level}
 vcmp_in cmp_in cmp_cm dc 0 ac 1
-xcmp_hold vdd 0 cmp_cm cmp_in vdd cmp_hold_out elbtherm_comparator
+xcmp_hold vdd 0 cmp_cm cmp_in vdd 0 cmp_hold_out elbtherm_comparator
 ghold_gate xcmp_hold.inp_hold cmp_cm xcmp_hold.inp_hold cmp_cm 1n
 vhold_p xcmp_hold.integ_p 0 0
 vhold_n xcmp_hold.integ_n 0 0
@@ -37,14 +37,14 @@ hsense_n cmp_sense_n 0 vhold_n 1meg
 .nodeset v(xcmp_hold.reset_n)={vdd} v(xcmp_hold.set_n)={vdd}
 
 * comparator sampling its reference
-xcmp_sample vdd 0 cmp_reference cmp_cm 0 cmp_sample_out elbtherm_comparator
+xcmp_sample vdd 0 cmp_reference cmp_cm 0 vdd cmp_sample_out elbtherm_comparator
 gsample_bias cmp_reference cmp_cm cmp_reference cmp_cm 1n
 ireference_probe 0 cmp_reference dc 0 ac 1
 
 * comparator free for one decision
 vcmp_step cmp_step cmp_cm 1m
 vcmp_clock cmp_clock 0 pulse(0 {vdd} 1u 1n 1n 4u 10u)
-xcmp_free vdd 0 cmp_cm cmp_step cmp_clock cmp_free_out elbtherm_comparator
+xcmp_free vdd 0 cmp_cm cmp_step cmp_clock 0 cmp_free_out elbtherm_comparator
 
 .control
 set num_threads=1

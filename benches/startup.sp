@@ -14,7 +14,7 @@ rbias ibias 0 50meg
 * reset holds the array on the buffer, so its sample inputs follow the supply
 xsensor vsens 0 vctat elbtherm_sensor
 xbuffer vdd 0 ibias vctat vbuf elbtherm_buffer
-xdac vdd 0 vbuf vrefp vrefn top vdd vdd 0 0 0 0 0 0 0 0 0 0 elbtherm_dac
+xdac vdd 0 vbuf vrefp vrefn top vdd vdd 0 0 0 0 0 0 0 0 0 0 top_on elbtherm_dac
 xwire_vbuf vbuf 0 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 
 * distance from the final value, in mV

@@ -8,8 +8,8 @@ xcore VDD VDD VDD VDD VSS VSENS VREFP VREFN IBIAS CLK START RST_N CODE9 CODE8 CO
 * analog chain
 xsensor VSENS VSS vctat elbtherm_sensor
 xbuffer VDD_BUFFER VSS IBIAS vctat vbuf elbtherm_buffer
-xdac VDD_DAC VSS vbuf VREFP VREFN top sample_d sample_top_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d elbtherm_dac
-xcomparator VDD_COMPARATOR VSS VREFN top cmp_clk_d cmp_out elbtherm_comparator
+xdac VDD_DAC VSS vbuf VREFP VREFN top sample_d sample_top_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d top_on elbtherm_dac
+xcomparator VDD_COMPARATOR VSS VREFN top cmp_clk_d top_on cmp_out elbtherm_comparator
 
 * estimated wire loads of the routes to blocks not drawn yet, about 9 fF each
 xwire_vbuf vbuf VSS VSS sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield

@@ -14,7 +14,8 @@ T {matches mp1} 620 -438 0 0 0.25 0.25 {}
 T {pair bodies stay on vdd. on the tail their gate-body capacitance put 13 to 18 mv of kick-back on inn} 100 -340 0 0 0.25 0.25 {}
 T {1.15 pf sets the input noise} 1030 -420 0 0 0.25 0.25 {}
 T {matches cp} 1280 -420 0 0 0.25 0.25 {}
-T {same as the dac top-plate switch, so both plates take the same charge when they open} 1670 -738 0 0 0.25 0.25 {}
+T {same as the dac top-plate switch and on its gate net, so both plates open together and take the same charge} 1670 -738 0 0 0.25 0.25 {}
+T {held from the end of sampling through b0, so a supply step during the bit cycles stays common-mode} 1670 -712 0 0 0.25 0.25 {}
 T {replica of the dac top plate, 1025 units} 1630 -420 0 0 0.25 0.25 {}
 T {matches the top-plate wire} 1930 -420 0 0 0.25 0.25 {}
 T {inp_hold floats with the capacitance of the top plate on inn, so both gates take the same} 1600 -340 0 0 0.25 0.25 {}
@@ -59,7 +60,7 @@ N 1000 -420 1000 -390 {lab=VSS}
 N 1250 -480 1250 -510 {lab=integ_n}
 N 1250 -420 1250 -390 {lab=VSS}
 N 1620 -780 1620 -810 {lab=inp_hold}
-N 1580 -750 1540 -750 {lab=clock_bar}
+N 1580 -750 1540 -750 {lab=SAMPLE}
 N 1620 -720 1620 -690 {lab=INP}
 N 1620 -750 1660 -750 {lab=VSS}
 N 1600 -480 1600 -510 {lab=inp_hold}
@@ -134,7 +135,8 @@ C {devices/iopin.sym} -800 -1020 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -800 -980 0 0 {name=p3 lab=INP sim_pinnumber=3}
 C {devices/ipin.sym} -800 -940 0 0 {name=p4 lab=INN sim_pinnumber=4}
 C {devices/ipin.sym} -800 -900 0 0 {name=p5 lab=CLK sim_pinnumber=5}
-C {devices/opin.sym} -800 -860 0 0 {name=p6 lab=OUT sim_pinnumber=6}
+C {devices/ipin.sym} -800 -860 0 0 {name=p7 lab=SAMPLE sim_pinnumber=6}
+C {devices/opin.sym} -800 -820 0 0 {name=p6 lab=OUT sim_pinnumber=7}
 C {devices/lab_pin.sym} -470 -750 0 0 {name=l1 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} -330 -750 0 1 {name=l2 sig_type=std_logic lab=clock_bar}
 C {sky130_stdcells/inv_1.sym} -400 -750 0 0 {name=XCLKB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -222,7 +224,7 @@ C {devices/lab_pin.sym} 1250 -510 0 1 {name=l25 sig_type=std_logic lab=integ_n}
 C {devices/lab_pin.sym} 1250 -390 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -450 0 0 {name=CN model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -810 0 1 {name=l27 sig_type=std_logic lab=inp_hold}
-C {devices/lab_pin.sym} 1540 -750 0 0 {name=l28 sig_type=std_logic lab=clock_bar}
+C {devices/lab_pin.sym} 1540 -750 0 0 {name=l28 sig_type=std_logic lab=SAMPLE}
 C {devices/lab_pin.sym} 1620 -690 0 1 {name=l29 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1660 -750 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -750 0 0 {name=MS

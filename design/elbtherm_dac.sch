@@ -23,10 +23,11 @@ C {devices/ipin.sym} -400 -840 0 0 {name=p15 lab=D3 sim_pinnumber=15}
 C {devices/ipin.sym} -400 -800 0 0 {name=p16 lab=D2 sim_pinnumber=16}
 C {devices/ipin.sym} -400 -760 0 0 {name=p17 lab=D1 sim_pinnumber=17}
 C {devices/ipin.sym} -400 -720 0 0 {name=p18 lab=D0 sim_pinnumber=18}
+C {devices/opin.sym} -400 -680 0 0 {name=p19 lab=TOP_ON sim_pinnumber=19}
 T {sample sequence} -140 -1800 0 0 0.5 0.5 {}
 C {sky130_stdcells/buf_1.sym} -100 -1700 0 0 {name=xtop_drive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -140 -1700 0 0 {name=l20 sig_type=std_logic lab=SAMPLE_TOP}
-C {devices/lab_pin.sym} -60 -1700 0 1 {name=l21 sig_type=std_logic lab=top_on}
+C {devices/lab_pin.sym} -60 -1700 0 1 {name=l21 sig_type=std_logic lab=TOP_ON}
 T {buf_1: one stage, so the top plate opens first} 100 -1710 0 0 0.3 0.3 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} -100 -1540 0 0 {name=xsample_delay0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 -1540 0 1 {name=l24 sig_type=std_logic lab=sample_delay1}
@@ -75,7 +76,7 @@ body=VSS
 }
 N 3620 -1430 3620 -1450 {lab=TOP}
 C {devices/lab_pin.sym} 3620 -1450 0 1 {name=l109 sig_type=std_logic lab=TOP}
-C {devices/lab_pin.sym} 3580 -1400 0 0 {name=l110 sig_type=std_logic lab=top_on}
+C {devices/lab_pin.sym} 3580 -1400 0 0 {name=l110 sig_type=std_logic lab=TOP_ON}
 N 3620 -1370 3620 -1350 {lab=VREFN}
 C {devices/lab_pin.sym} 3620 -1350 0 1 {name=l112 sig_type=std_logic lab=VREFN}
 T {1/0.15: top plate to vrefn while sample_top is high} 3740 -1440 0 0 0.3 0.3 {}
