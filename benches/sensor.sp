@@ -1,9 +1,12 @@
 elbtherm sensor core over temperature
-.param vsens=0.9
+.include ../design/params.spice
 
 vsens vsens 0 {vsens}
 iprobe 0 vctat 0
 xsensor vsens 0 vctat elbtherm_sensor
+
+.csparam vsens_level={vsens}
+.csparam vrefn_tap={vrefn_level}
 
 .control
 set num_threads=1
@@ -17,7 +20,7 @@ end
 * gm/ID of each device from the node's own small-signal response: 1 pA into vctat gives
 * gm_lower + gm_upper, and a VSENS step gives the upper device's share of it
 * Vectors stay in the plot of their analysis, so each result is kept in a variable.
-foreach temperature 0 70
+foreach temperature 0 35 70
   option temp=$temperature
   op
   let current = -i(vsens)
@@ -58,5 +61,14 @@ let gm_id_lower_70c = (1 - share_70c) * conductance_70c / $current_70c
 let gm_id_upper_0c = share_0c * conductance_0c / $current_0c
 let gm_id_upper_70c = share_70c * conductance_70c / $current_70c
 
+* reading's sensitivity at 35 C to VSENS alone, and to the whole ladder drifting by 0.1 %
+* (VSENS, VREFN and the window together); vctat stands for vbuf, whose offset the trim removes
+let share_35c = $stepped_35c / 0.001
+let vctat_35c = op3.v(vctat)
+let vsens_sensitivity_c_per_mv = 1e-3 * share_35c / abs(span / 70)
+let ladder_shift = 1e-3 * (share_35c * vsens_level - vrefn_tap - (vctat_35c - vrefn_tap))
+let ladder_sensitivity_c = ladder_shift / abs(span / 70)
+
 print vctat_0c vctat_70c slope_mv_per_c current_0c_na current_70c_na error_20c error_35c error_50c bare_trim_error_c gm_id_lower_0c gm_id_lower_70c gm_id_upper_0c gm_id_upper_70c
+print vsens_sensitivity_c_per_mv ladder_sensitivity_c
 .endc
