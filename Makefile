@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := elbtherm_sensor elbtherm_buffer
+DRAWN := elbtherm_sensor elbtherm_buffer elbtherm_dac elbtherm_comparator
 CELLS := elbtherm_sensor elbtherm_buffer elbtherm_dac elbtherm_comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -29,6 +29,9 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# the array and the comparator's reference copy place the same MIM unit
+build/layout/elbtherm_dac.mag build/layout/elbtherm_comparator.mag: build/layout/elbtherm_cap_unit.mag
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

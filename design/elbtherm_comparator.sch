@@ -11,7 +11,8 @@ T {tail starts every evaluation from vss} 620 -738 0 0 0.25 0.25 {}
 T {a floating tail decays slowly through the pair, and inn then kept 0.5 mv of the previous decision} 550 -660 0 0 0.25 0.25 {}
 T {144 um2 for offset, w/l 36 keeps gm/i high} 170 -438 0 0 0.25 0.25 {}
 T {matches mp1} 620 -438 0 0 0.25 0.25 {}
-T {pair bodies stay on vdd. on the tail their gate-body capacitance put 13 to 18 mv of kick-back on inn} 100 -340 0 0 0.25 0.25 {}
+T {pair bodies on pair_well, not vdd: ripple reached both gates through the gate-body capacitance and returned from inn through the dac taps,} 100 -340 0 0 0.25 0.25 {}
+T {but from inp_hold straight to vss, so it became differential. on the tail that capacitance put 13 to 18 mv of kick-back on inn.} 100 -315 0 0 0.25 0.25 {}
 T {1.15 pf sets the input noise} 1030 -420 0 0 0.25 0.25 {}
 T {matches cp} 1280 -420 0 0 0.25 0.25 {}
 T {same as the dac top-plate switch and on its gate net, so both plates open together and take the same charge} 1670 -738 0 0 0.25 0.25 {}
@@ -33,6 +34,9 @@ T {the latch sides only reach the integration level (0.8 to 1.0 v), so they driv
 T {out high when inp is above inn} 160 860 0 0 0.25 0.25 {}
 T {holds out through the reset} 560 860 0 0 0.25 0.25 {}
 T {if both decision nodes fall before the latch has split, out is set high, so it still ends at a rail} 100 900 0 0 0.25 0.25 {}
+T {two 0.42/8 in series: a resistance that needs no bias and carries only well leakage} 2370 -738 0 0 0.25 0.25 {}
+T {with mwc a low-pass near 50 khz. with half of mwc a 20 mv 1 mhz ripple's trip shift fell from 165 to 15 uv at tt, and ff needed more} 2370 -712 0 0 0.25 0.25 {}
+T {256 um2 in the pair's well, about 2 pf} 2740 -438 0 0 0.25 0.25 {}
 N -440 -750 -470 -750 {lab=CLK}
 N -360 -750 -330 -750 {lab=clock_bar}
 N -460 -570 -490 -570 {lab=CLK}
@@ -50,11 +54,11 @@ N 570 -750 610 -750 {lab=VSS}
 N 120 -420 120 -390 {lab=integ_p}
 N 80 -450 40 -450 {lab=inp_hold}
 N 120 -480 120 -510 {lab=tail}
-N 120 -450 160 -450 {lab=VDD}
+N 120 -450 160 -450 {lab=pair_well}
 N 570 -420 570 -390 {lab=integ_n}
 N 530 -450 490 -450 {lab=INN}
 N 570 -480 570 -510 {lab=tail}
-N 570 -450 610 -450 {lab=VDD}
+N 570 -450 610 -450 {lab=pair_well}
 N 1000 -480 1000 -510 {lab=integ_p}
 N 1000 -420 1000 -390 {lab=VSS}
 N 1250 -480 1250 -510 {lab=integ_n}
@@ -130,6 +134,18 @@ N 260 800 290 800 {lab=OUT}
 N 540 780 510 780 {lab=reset_n}
 N 540 820 510 820 {lab=OUT}
 N 660 800 690 800 {lab=out_bar}
+N 2320 -780 2320 -810 {lab=VDD}
+N 2280 -750 2240 -750 {lab=VSS}
+N 2320 -720 2320 -690 {lab=well_mid}
+N 2320 -750 2360 -750 {lab=VDD}
+N 2320 -480 2320 -510 {lab=well_mid}
+N 2280 -450 2240 -450 {lab=VSS}
+N 2320 -420 2320 -390 {lab=pair_well}
+N 2320 -450 2360 -450 {lab=VDD}
+N 2670 -480 2670 -510 {lab=pair_well}
+N 2630 -450 2590 -450 {lab=VSS}
+N 2670 -420 2670 -390 {lab=pair_well}
+N 2670 -450 2710 -450 {lab=pair_well}
 C {devices/iopin.sym} -800 -1060 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -800 -1020 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -800 -980 0 0 {name=p3 lab=INP sim_pinnumber=3}
@@ -184,7 +200,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 -390 0 1 {name=l15 sig_type=std_logic lab=integ_p}
 C {devices/lab_pin.sym} 40 -450 0 0 {name=l16 sig_type=std_logic lab=inp_hold}
 C {devices/lab_pin.sym} 120 -510 0 1 {name=l17 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 160 -450 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 160 -450 0 1 {name=l18 sig_type=std_logic lab=pair_well}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -450 0 0 {name=MP1
 L=2
 W=72
@@ -202,7 +218,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 570 -390 0 1 {name=l19 sig_type=std_logic lab=integ_n}
 C {devices/lab_pin.sym} 490 -450 0 0 {name=l20 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 570 -510 0 1 {name=l21 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 610 -450 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 610 -450 0 1 {name=l22 sig_type=std_logic lab=pair_well}
 C {sky130_fd_pr/pfet_01v8.sym} 550 -450 0 0 {name=MP2
 L=2
 W=72
@@ -247,7 +263,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -450 0 0 {name=CH model=cap_mim_m3_1 W=1.
 C {devices/lab_pin.sym} 1900 -510 0 1 {name=l33 sig_type=std_logic lab=inp_hold}
 C {devices/lab_pin.sym} 1900 -390 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1850 -440 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/vpp_cap.sym} 1900 -450 0 0 {name=CWH model=cap_vpp_11p5x11p7_m1m2_noshield mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -90 0 1 {name=l36 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 40 -150 0 0 {name=l37 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 120 -210 0 1 {name=l38 sig_type=std_logic lab=integ_p}
@@ -508,3 +523,57 @@ C {devices/lab_pin.sym} 510 780 0 0 {name=l95 sig_type=std_logic lab=reset_n}
 C {devices/lab_pin.sym} 510 820 0 0 {name=l96 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 690 800 0 1 {name=l97 sig_type=std_logic lab=out_bar}
 C {sky130_stdcells/nand2_1.sym} 600 800 0 0 {name=XOUTB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2320 -810 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2240 -750 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -690 0 1 {name=l100 sig_type=std_logic lab=well_mid}
+C {devices/lab_pin.sym} 2360 -750 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -750 0 0 {name=MWR1
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -510 0 1 {name=l102 sig_type=std_logic lab=well_mid}
+C {devices/lab_pin.sym} 2240 -450 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -390 0 1 {name=l104 sig_type=std_logic lab=pair_well}
+C {devices/lab_pin.sym} 2360 -450 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -450 0 0 {name=MWR2
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2670 -510 0 1 {name=l106 sig_type=std_logic lab=pair_well}
+C {devices/lab_pin.sym} 2590 -450 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2670 -390 0 1 {name=l108 sig_type=std_logic lab=pair_well}
+C {devices/lab_pin.sym} 2710 -450 0 1 {name=l109 sig_type=std_logic lab=pair_well}
+C {sky130_fd_pr/pfet_01v8.sym} 2650 -450 0 0 {name=MWC
+L=8
+W=32
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}

@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 160 -1540 0 1 {name=l28 sig_type=std_logic lab=sample_de
 N 160 -1540 300 -1540 {lab=sample_delay2}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 340 -1540 0 0 {name=xsample_delay2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 380 -1540 0 1 {name=l31 sig_type=std_logic lab=sample_late}
-C {sky130_stdcells/buf_2.sym} 2680 -1540 0 0 {name=xsample_drive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/buf_2.sym} 2680 -1540 0 0 {name=xsample_drive VGND=VSS VNB=VSS VPB=sample_supply VPWR=sample_supply prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2640 -1540 0 0 {name=l60 sig_type=std_logic lab=sample_late}
 C {devices/lab_pin.sym} 2720 -1540 0 1 {name=l61 sig_type=std_logic lab=sample_on}
 T {buf_2: 34 um of vin switch gates} 2900 -1550 0 0 0.3 0.3 {}
@@ -81,12 +81,6 @@ N 3620 -1370 3620 -1350 {lab=VREFN}
 C {devices/lab_pin.sym} 3620 -1350 0 1 {name=l112 sig_type=std_logic lab=VREFN}
 T {1/0.15: top plate to vrefn while sample_top is high} 3740 -1440 0 0 0.3 0.3 {}
 T {kept small for its injection, -0.14 mV on top at tt, a constant the trim removes} 3740 -1415 0 0 0.3 0.3 {}
-C {sky130_fd_pr/vpp_cap.sym} 4600 -1400 0 0 {name=C_wire model=cap_vpp_11p5x11p7_m1m2_noshield mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4600 -1430 0 1 {name=l116 sig_type=std_logic lab=TOP}
-C {devices/lab_pin.sym} 4600 -1370 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4580 -1390 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {estimated top plate routing, 78 fF (61 to 96 fF at low and high cap)} 4660 -1440 0 0 0.3 0.3 {}
-T {a kit m1m2 vpp cell, since mcm3f has no parameters in the combined models} 4660 -1415 0 0 0.3 0.3 {}
 T {capacitor array} -140 -850 0 0 0.5 0.5 {}
 T {unit 1.6 x 1.6 um mim, 6.125 fF, so c_dac is 1024 units or 6.27 pF at tt} -140 -800 0 0 0.3 0.3 {}
 T {capm.1 allows 1 um but magic's pcell stops at 2 um, so the array must be drawn by hand} -140 -775 0 0 0.3 0.3 {}
@@ -996,3 +990,71 @@ C {sky130_stdcells/inv_1.sym} 10000 160 0 0 {name=xterm_drive VGND=VSS VNB=VSS V
 C {devices/lab_pin.sym} 9960 160 0 0 {name=l749 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 10040 160 0 1 {name=l750 sig_type=std_logic lab=term_on}
 T {on vrefn whenever hold is low} 10100 190 0 0 0.3 0.3 {}
+T {the vin switch gates put vdd ripple on the bottom plates while sampling (90 uv from 20 mv at 1 mhz, tt), so sample_on rises to a filtered supply} 2600 -2200 0 0 0.3 0.3 {}
+T {two 0.42/8 in series and a 32/8 pmos capacitor (about 2 pf), a low-pass near 50 khz. the falling edges that end sampling are not slowed.} 2600 -2170 0 0 0.3 0.3 {}
+N 2620 -2030 2620 -2060 {lab=VDD}
+N 2580 -2000 2540 -2000 {lab=VSS}
+N 2620 -1970 2620 -1940 {lab=sample_supply_mid}
+N 2620 -2000 2660 -2000 {lab=VDD}
+C {devices/lab_pin.sym} 2620 -2060 0 1 {name=l751 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2540 -2000 0 0 {name=l752 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 -1940 0 1 {name=l753 sig_type=std_logic lab=sample_supply_mid}
+C {devices/lab_pin.sym} 2660 -2000 0 1 {name=l754 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -2000 0 0 {name=M_supply1
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2920 -2030 2920 -2060 {lab=sample_supply_mid}
+N 2880 -2000 2840 -2000 {lab=VSS}
+N 2920 -1970 2920 -1940 {lab=sample_supply}
+N 2920 -2000 2960 -2000 {lab=VDD}
+C {devices/lab_pin.sym} 2920 -2060 0 1 {name=l755 sig_type=std_logic lab=sample_supply_mid}
+C {devices/lab_pin.sym} 2840 -2000 0 0 {name=l756 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 -1940 0 1 {name=l757 sig_type=std_logic lab=sample_supply}
+C {devices/lab_pin.sym} 2960 -2000 0 1 {name=l758 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -2000 0 0 {name=M_supply2
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 3220 -2030 3220 -2060 {lab=sample_supply}
+N 3180 -2000 3140 -2000 {lab=VSS}
+N 3220 -1970 3220 -1940 {lab=sample_supply}
+N 3220 -2000 3260 -2000 {lab=sample_supply}
+C {devices/lab_pin.sym} 3220 -2060 0 1 {name=l759 sig_type=std_logic lab=sample_supply}
+C {devices/lab_pin.sym} 3140 -2000 0 0 {name=l760 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3220 -1940 0 1 {name=l761 sig_type=std_logic lab=sample_supply}
+C {devices/lab_pin.sym} 3260 -2000 0 1 {name=l762 sig_type=std_logic lab=sample_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -2000 0 0 {name=M_supply_cap
+L=8
+W=32
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}

@@ -147,3 +147,39 @@ The flow first took sky130_fd_sc_hd at ss, 1.60 V and 100 C as its slow view. At
 ## Error budget with one reading
 
 With the noise of one reading at 3 sigma (0.72 C at tt, estimate from `.noise`) the typical budget sums to 1.86 C against the 1.5 C allowance (`make budget`). The curvature term is 0.59 C against 0.40 C and the noise term 0.72 C against 0.50 C, both because the core falls by 0.29 mV/C where the plan assumed 0.42 mV/C. The locked rows use noiseless conversions and hold. With the reading averaged over 16 conversions the typical sum is 1.32 C, so the datasheet states both and recommends the average where 1.5 C is needed.
+
+## Kit cell views rewritten by Magic
+
+The first DAC script ended with `writeall force`, which wrote back every cell in memory, the kit's standard-cell views under the PDK's sky130_fd_sc_hd/mag folder among them (inv_1, nor3_1, buf_1, buf_2, or2_2, clkdlybuf4s50_1, tapvpwrvgnd_1, then nand2_1 and nand3_1 from the comparator script). A GDS written from each rewritten view matched the kit's GDS on every layer (KLayout XOR, no difference), so nothing changed in substance. Both scripts now save only their own cell and its generated devices, and the comparator script marks the shared MIM unit read-only.
+
+## Bottom-plate lines under the MIM unit
+
+Each unit drops its bottom plate by a via2 onto a metal2 line of its own bit, under the plates. With six lines under one column of 1.88 um plates, the metal3 pads of the outer vias stood outside the plate and came within 1.34 um of the next MIM (capm.11). The array widens every plate to 2.08 um and sets the lines 0.35 um apart, so every unit keeps the same plate.
+
+## Latch-up tap distance in the drawn converter
+
+Magic's full rules check the 15 um tap distance (LU.2, LU.3), which the kit cells alone do not meet in a long row. The DAC's switches, its top-plate switch and the middle of its delay chain, and the comparator's 12 um pair fingers, were too far from a tap. The DAC gained a substrate tap row under the switches and a tap cell in every driver slice, and the comparator a second n-tap above the pair's gate tracks.
+
+## Integer division in the layout scripts
+
+Tcl's `$w / 2` is an integer division when w is written as 1, so the 1 um switches of the DAC and the latch devices of the comparator were placed half a micron off. In the comparator the gate bar then covered both diffusion strips and shorted the latch nets to VSS, and in the DAC the gate vias of the top-plate switch missed. Both scripts divide by 2.0. LVS and extraction caught both, DRC did not.
+
+## Pin positions of the kit cells
+
+A contact placed at the label of buf_2's X output created local interconnect of its own and broke li.3, because the cell's pin geometry does not lie under its label everywhere. Contacts to kit cells now sit where the cell's local interconnect or poly contact is drawn.
+
+## Decision memory in the first drawn comparator
+
+The first extracted comparator decided with a memory of 30 to 60 uV, which widened its band to 0.49 LSB at ff (comparator_band bench). Its clock columns ran beside reset_n and the pair's integration tracks had unequal lengths, which, with the load that OUT puts on set_n and reset_n, unbalanced the second latch that MKR and MKS form with MA and MB. With the clock columns in the centre and the pair's tracks running full width in the order integ_p, tail, integ_n, the band is 15 uV at every corner and supply, the finest that the bench resolves.
+
+## Trip point outside the band bench's first pass
+
+At ff and 70 C the drawn comparator trips at -1 to -2 mV on the band bench, outside the first pass's span of 0.83 mV each side, so the bench printed no band. The bench repeats its coarse pass, at most four more times, until the trip lies inside it. A constant offset of this size is removed by the trim.
+
+## Fringe of the top plate on the low bits
+
+The drawn array's bottom-plate lines of the two centre columns (bits 5 to 0 and the termination unit) each cross every row gap under the top plate's metal4 mesh and pick up its fringe there. The low bits come out about 0.22 LSB heavier than their share, so the DNL at the major transitions sits at -0.20 to -0.22 LSB before mismatch (`signoff sim signoff/elbtherm_dac.toml dac_bits --corner tt --samples 0`, extracted). Over 40 seeds the largest DNL is 0.34 LSB against the 0.5 LSB row, so the lines were left as they are.
+
+## Mismatch of the MIM unit
+
+The plan took 0.46 % for the mismatch of one 1.6 um unit. The kit's model divides sw_mm_cmim (0.47 %) by the square root of the drawn area with its 0.15 um bias on each side, which gives 0.27 %. Over 40 seeds the extracted array's DNL at code 512 spreads by 0.064 LSB (sigma) and the schematic's, whose bits are each one device with m copies and one draw, by 1.65 LSB. The dnl row keeps the plan's 0.15 LSB estimate as the basis of its half-LSB limit.
