@@ -38,13 +38,22 @@ deps:
 
 # signoff runs a bench only for its rows, so the figure-only benches sensor and noise run here
 # at every corner, one corner a call, because signoff refuses a list of corners that set vdd
-# for the sensor deck, which has no VDD supply.
+# for the sensor deck, which has no VDD supply. The configurations run side by side, because the
+# drawn cells' short runs fill the cores that the monitor's last chain transients leave idle, and
+# each log is printed once its run has ended.
 test: deps all layout
 	$(PYTHON) -m pytest -q tests
 	for corner in $(CORNERS); do \
 		signoff sim signoff/elbtherm.toml sensor noise --corner $$corner -j 2 --out build/sim/figures_$$corner || exit 1; \
 	done
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; cat build/logs/$${entry#*:}.log; \
+	done; exit $$status
 
 # crossings of the ranges that the five corners leave out, run once before the corners count as closed
 CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_high_rc,ss_hot_high_rc

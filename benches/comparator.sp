@@ -53,12 +53,15 @@ save v(out)
 let stop = 24 * clock_period
 let offsets = vector(24)
 let decisions = vector(24)
-let points = vector(2)
 
 * coarse pass, then a fine one around the trip point that it found. The coarse pass places
 * the trip point between two trials 150 uV apart, so the fine pass spans 165 uV in 15 uV steps.
+* The drawn cell's offset can lie outside the coarse span, so a coarse pass that decides all
+* trials alike is repeated from its last trial, up to four times.
 let fine_spacing = 15u
 let pass = 0
+let runs = 0
+let points = 0
 let center = 0
 let spacing = 150u
 while pass lt 2
@@ -66,7 +69,8 @@ while pass lt 2
   alterparam spacing = $&spacing
   reset
   tran $&tran_step $&stop 0 $&tran_max
-  let points[pass] = length(time)
+  let runs = runs + 1
+  let points = points + length(time)
   let ones = 0
   let k = 0
   while k lt 12
@@ -79,8 +83,21 @@ while pass lt 2
     let k = k + 1
   end
   let center = center + (6 - ones) * spacing
-  let spacing = fine_spacing
-  let pass = pass + 1
+  let again = 0
+  if pass lt 1
+    if runs lt 5
+      if ones lt 1
+        let again = 1
+      end
+      if ones gt 11
+        let again = 1
+      end
+    end
+  end
+  if again lt 1
+    let spacing = fine_spacing
+    let pass = pass + 1
+  end
 end
 
 * trip point, and the band in which decisions are not yet right in both signs
@@ -115,7 +132,7 @@ if fine_ones gt 11
 end
 let quarter_code_uv = 1e6 * quarter_code
 let resolved_lsb = resolved_uv / (4 * quarter_code_uv)
-let simulated_us = 2e6 * stop
-let points_per_us = (points[0] + points[1]) / simulated_us
+let simulated_us = 1e6 * runs * stop
+let points_per_us = points / simulated_us
 print trip_uv resolved_uv resolved_lsb quarter_code_uv points_per_us simulated_us
 .endc

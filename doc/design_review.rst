@@ -188,3 +188,48 @@ The real-number model, its bench, the logic's testbenches and the OpenROAD flow 
      - the model bench's time limit; CI time
 
 The reviewer found no fault in the SAR sequences (START 1 ns before and after an edge, resets in B9, in B4 for half a cycle and with DONE high, back-to-back conversions, DONE and VALID, codes at both ends), in the runner's handling of a cut run, in the model bench's isolation from other benches, in the cmp input constraint and the asynchronous inputs' false hold paths, in the setup slack against the flow's own final report, or in the power figure's corner, activity and scope.
+
+Review of the built monitor
+---------------------------
+
+The monitor with every row met and the sensor and buffer drawn was read as at a design review, with the whole CI run on a clean clone and a chain deck of the reviewer's own that ran sequences and temperatures which no bench uses. Findings 28, 29 and 31 concern the thermal alert and the averaging mode, which are not built yet and stand in the pending list. The others are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - VDD fell by 0.1 V inside B7 at 35 C. The top plate and the comparator's reference copy both rose by about 4 mV, but the copy was sampled again from VREFN at the next low phase of the comparator clock while the floating top plate kept its share, so that conversion read 511 against 506 at tt and 563 against 546 at ss.
+     - serious
+     - The copy's switch is driven from the DAC's top-plate driver net (TOP_ON), so the copy is held from the end of sampling through B0 and floats as the top plate does. The drawn copy uses the array's own MIM unit in the same grid and metal4 mesh, and its node carries 6.95 pF against the top plate's 6.91 pF.
+     - bench ``supply_step`` and row ``supply_step`` at every corner
+   * - 25
+     - vctat follows VSENS with a gain of about 0.42, so 1 mV of VSENS moves the reading by about 1.45 C, and 0.1 % of drift of the whole ladder by about 0.85 C. Neither was stated.
+     - moderate
+     - The sensor bench prints both sensitivities at its corner (``vsens_sensitivity_c_per_mv``, ``ladder_sensitivity_c``), and the datasheet states them with what the trim removes.
+     - ``sensor`` bench at every corner in the test command; datasheet
+   * - 26
+     - The schematic array writes each bit as one MIM with m copies, which share one mismatch draw, so its DNL at code 512 spread by 1.65 LSB (sigma) over 40 seeds.
+     - moderate
+     - The array is drawn with every unit a device of its own, and its linearity is read from the extracted array, each bit's capacitance at the top plate. Over 40 seeds its largest DNL at codes 128, 256, 512 and 768 is at most 0.39 LSB.
+     - bench ``dac_bits`` and row ``dnl`` in the DAC's configuration
+   * - 27
+     - The comparator fault reran the monitor's comparator bench at 15 corner and supply pairs, 726 s of CI against 590 s for every row together.
+     - moderate
+     - The fault moved to the drawn comparator's configuration, where it reruns the short band bench (the comparator alone, with its INN on a capacitor of the top plate's measured value).
+     - row ``comparator_band``; CI time in the README
+   * - 30
+     - A 0.1 V step from 1.62 V down or from 1.98 V up leaves the supply range. Stepped inwards inside B7 and back inside B3, the conversion still moved by +14, -10, 0, -16 and -12 codes at tt, ss, ff, sf and fs.
+     - moderate
+     - The supply-step bench steps inwards from each corner's own supply (1.62 to 1.72 V, 1.98 to 1.88 V, 1.8 V both ways) at the corner's own temperature, and the held copy of finding 24 makes the step common-mode.
+     - row ``supply_step``
+   * - 32
+     - A 1 MHz sine of 20 mV on VDD moved the code by up to 6 codes (sf), and by 3 to 4 codes at tt with the copy held. The ripple reached both gates of the pair through their gate-body capacitance, and left the top plate through the DAC's taps but the copy straight to VSS, so it became differential. The gates of the sampling switches added their own share on the bottom plates while sampling.
+     - serious
+     - The pair's bodies sit in a well of their own fed from VDD through two long PMOS devices with a PMOS capacitor in the same well, a low-pass near 100 kHz. The driver of the sampling switches runs from a supply filtered the same way.
+     - row ``supply_step`` at every corner

@@ -59,7 +59,7 @@ On a fresh machine with the EDA tools of the build image, both commands install 
 |---|---|
 | `make chain` | runs the whole chain at tt over 0, 20, 35, 50 and 70 C and prints the codes and the trimmed error |
 | `make test` | runs pytest, the sensor and noise benches at every corner, and `signoff run` on each configuration in signoff/ |
-| `make layout` | draws the sensor and the buffer with their Magic scripts into build/layout/ |
+| `make layout` | draws the sensor, the buffer, the DAC and the comparator with their Magic scripts into build/layout/ |
 | `make crossings` | runs the shortest bench of each block at the four crossings outside CI (doc/crossings.md) |
 | `make flow` | takes the SAR logic through the PDK's stock OpenROAD flow into build/flow/ (part of the build) |
 | `make budget` | runs the figure benches at every corner and the mismatch run at tt, and prints the error budget |
@@ -77,17 +77,23 @@ The pins, the conversion sequence, the start-up and reset rules and the trim pro
 |---|---|---|
 | Sensor | design/elbtherm_sensor.sch, layout/elbtherm_sensor.tcl | pfet_01v8 diode (16 fingers of 4/16) on an nfet_01v8 diode (32 fingers of 48/0.5), both in weak inversion, 1 pF MIM filter; drawn |
 | Buffer | design/elbtherm_buffer.sch, layout/elbtherm_buffer.tcl | five-transistor follower: pfet_01v8 input pair in its own well (common centroid), nfet_01v8 mirror, 1:5 tail mirror from IBIAS, 1 pF MIM load; drawn |
-| DAC | design/elbtherm_dac.sch | 10-bit binary array of 6.1 fF MIM units plus a termination unit, NMOS switches, break-before-make drivers from kit cells |
-| Comparator | design/elbtherm_comparator.sch | PMOS-input StrongARM whose reference input holds a sampled copy of the top plate, tail reset while CLK is low, self-timed tail cut and a NAND latch on OUT |
+| DAC | design/elbtherm_dac.sch, layout/elbtherm_dac.tcl, layout/elbtherm_cap_unit.tcl | 10-bit binary array of 1.6 um MIM units (6.1 fF) plus a termination unit, each unit a device of its own, bits spread about the array's centre inside a ring of dummies, top plate on a metal4 mesh clear of the bit lines, NMOS switches, break-before-make drivers from kit cells, sampling driver on a filtered supply; drawn |
+| Comparator | design/elbtherm_comparator.sch, layout/elbtherm_comparator.tcl | PMOS-input StrongARM (common-centroid pair in a filtered well of its own) whose reference input holds a copy of the top plate, drawn from the array's unit and held from the end of sampling through B0, tail reset while CLK is low, self-timed tail cut and a NAND latch on OUT; drawn |
 | SAR logic | rtl/sar_ctrl.sv, flow/ | sequencer, synchronisers, floor code, DONE and VALID; run in ngspice through d_cosim with Verilator (rtl/sar_cosim.v), and placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (flow/config.mk) |
 | Model | model/elbtherm.sv | real-number model of the core, buffer, window and converter around the same SAR logic, with its driver model/elbtherm_model_tb.sv |
-| Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads to the blocks not drawn yet; its body, elbtherm_core, has one supply pin for each block so that the power bench can split the power |
+| Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads of the routes between blocks; its body, elbtherm_core, has one supply pin for each block so that the power bench can split the power |
 
-The Makefile netlists each schematic with xschem into build/netlist/, draws the sensor and buffer with Magic into build/layout/ (`make layout`) and builds the logic model with ngspice's vlnggen into build/cosim/. Each drawn cell is one Magic script that places the kit's device cells by loops, with a dummy finger at both ends of every matched row. The sensor, the buffer and the whole monitor each have a configuration in signoff/: the two drawn cells pass DRC in KLayout and Magic, LVS and their own row there, and the models configuration simulates their extracted netlists in every bench.
+The Makefile netlists each schematic with xschem into build/netlist/, draws the four analog cells with Magic into build/layout/ (`make layout`) and builds the logic model with ngspice's vlnggen into build/cosim/. Each drawn cell is one Magic script that places the kit's device cells and standard cells by loops, with a dummy finger at both ends of every matched row and a ring of dummy units around each capacitor array. The array and the comparator's reference copy place the same MIM unit cell (layout/elbtherm_cap_unit.tcl). Each drawn cell and the whole monitor have a configuration in signoff/: the drawn cells pass DRC in KLayout and Magic, LVS and their own row there, and the models configuration simulates their extracted netlists in every bench.
 
 ![sensor layout](doc/sensor_layout.png)
 
-![buffer layout](doc/buffer_layout.png) Window taps and the clock period are in design/params.spice, which every bench includes.
+![buffer layout](doc/buffer_layout.png)
+
+![DAC layout](doc/dac_layout.png)
+
+![comparator layout](doc/comparator_layout.png)
+
+Window taps and the clock period are in design/params.spice, which every bench includes.
 
 ## Measurement
 

@@ -183,3 +183,19 @@ The drawn array's bottom-plate lines of the two centre columns (bits 5 to 0 and 
 ## Mismatch of the MIM unit
 
 The plan took 0.46 % for the mismatch of one 1.6 um unit. The kit's model divides sw_mm_cmim (0.47 %) by the square root of the drawn area with its 0.15 um bias on each side, which gives 0.27 %. Over 40 seeds the extracted array's DNL at code 512 spreads by 0.064 LSB (sigma) and the schematic's, whose bits are each one device with m copies and one draw, by 1.65 LSB. The dnl row keeps the plan's 0.15 LSB estimate as the basis of its half-LSB limit.
+
+## Reference copy sampled again in every bit cycle
+
+A fall of VDD by 0.1 V inside B7 raised the top plate and the comparator's reference copy alike by about 4 mV, but the copy was sampled again from VREFN at the next low phase of the comparator clock while the floating top plate kept its share, and the conversion moved by 5 codes at tt and 17 at ss. The copy's switch now takes the DAC's top-plate driver net (TOP_ON), so the copy is held from the end of sampling through B0 and floats as the top plate does. With this change alone a step inwards from each corner's supply moved the conversion by at most one code, but a 20 mV ripple at 1 MHz still moved it by 3 to 4 codes at tt (`signoff sim signoff/elbtherm.toml supply_step --corner tt`, schematic DAC and comparator).
+
+## Ripple through the pair's bodies
+
+With 20 mV of ripple on the comparator's supply alone, the trip point moved by about 165 uV either way with the ripple's phase (a bench of the DAC and comparator alone with a 2 us clock). The ripple reached both gates of the pair through their gate-body capacitance and left the top plate through the bottom plates, their switches and the 10 kOhm taps, but the copy straight to VSS, so it became differential. The shift disappeared with ideal taps and with the bodies on a quiet supply. The pair now sits in a well of its own (pair_well), fed from VDD through two pfet_01v8 of 0.42/8 in series and held by a pfet_01v8 of 32/8 as a capacitor, which cut the shift to about 15 uV. Moving the copy's bottom plates to the VREFN tap instead, to match the top plate's return, was tried and dropped, because the kick-back through the shared tap gave an offset of -480 uV and a larger shift.
+
+## Ripple through the sampling switches
+
+The gates of the vin switches sit at VDD while sampling, so they coupled the ripple onto the bottom plates and vbuf, which the follower cannot hold at 1 MHz (about 90 uV at tt). Filtering the bit drivers changed almost nothing. The buf_2 that drives sample_on now runs from a supply filtered in the same way as the pair's well, and the falling edges that end sampling, and so the break-before-make order, are unchanged. With 1 pF filter capacitors ff still moved by 2 codes, because the fast PMOS resistors filter least there, so both capacitors are about 2 pF, and the row is met at every corner on the schematic (1, 0, 0, 1 and 1 codes at tt, ss, ff, sf and fs).
+
+## First conversion after the reset in the supply-step bench
+
+Without any disturbance the first conversion after the reset read 531 at tt where the later ones read 530, because it follows the long tracking period. The supply-step bench reads each stepped conversion against the steady one just before it and runs one conversion first to warm up.
