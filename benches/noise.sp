@@ -34,7 +34,11 @@ vhold_p xcmp_hold.integ_p 0 0
 vhold_n xcmp_hold.integ_n 0 0
 hsense_p cmp_sense_p 0 vhold_p 1meg
 hsense_n cmp_sense_n 0 vhold_n 1meg
-.nodeset v(xcmp_hold.reset_n)={vdd} v(xcmp_hold.set_n)={vdd}
+* set_n and reset_n float in this state. With the drawn cell the operating point settled at tt
+* with reset_n low despite a nodeset, which cut the tail, so noiseless 1 nS elements keep both
+* at VDD as the precharge leaves them.
+gkeep_reset xcmp_hold.reset_n vdd xcmp_hold.reset_n vdd 1n
+gkeep_set xcmp_hold.set_n vdd xcmp_hold.set_n vdd 1n
 
 * comparator sampling its reference
 xcmp_sample vdd 0 cmp_reference cmp_cm 0 vdd cmp_sample_out elbtherm_comparator

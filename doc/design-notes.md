@@ -199,3 +199,11 @@ The gates of the vin switches sit at VDD while sampling, so they coupled the rip
 ## First conversion after the reset in the supply-step bench
 
 Without any disturbance the first conversion after the reset read 531 at tt where the later ones read 530, because it follows the long tracking period. The supply-step bench reads each stepped conversion against the steady one just before it and runs one conversion first to warm up.
+
+## Held comparator off in the noise bench
+
+With the drawn comparator the noise bench's held copy found an operating point at tt with reset_n at 0.02 V despite its nodeset, which cut the tail and left the pair with 20 pA, so `.noise` gave 117 uV for the comparator and 133 uV for one reading. set_n and reset_n float in that state, and the leakage of the extracted cell tipped them. Noiseless 1 nS elements now keep both at VDD, as the precharge leaves them, and the comparator's term is 27.4 uV at tt (`signoff sim signoff/elbtherm.toml noise --corner tt`, extracted).
+
+## Offset of the drawn comparator
+
+The drawn comparator trips at -765 uV on its band bench at tt and 1.8 V, and at +120 (ss), -2100 (ff), -585 (sf) and -1155 uV (fs), against -60 uV for its schematic at tt. In the whole converter path at tt the trip lies at -486 uV at 0 C and -717 uV at 70 C (model bench), against +203 and +245 uV with the schematic comparator, so the chain's codes rose by about six. The wiring couples the two inputs to the swinging nodes within a fraction of a femtofarad of each other, which accounts for well under 0.1 mV, so the rest is taken to come from the latch's own imbalance referred to the input. A constant offset and its linear drift over temperature are removed by the trim, its dependence on VDD is within the supply-step row (at most one code), and the monitor's comparator bench now repeats its coarse pass when the trip lies outside it (at fs it lay at -990 uV, outside the first pass's 0.83 mV). It was not traced further.
