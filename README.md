@@ -14,34 +14,63 @@ elbtherm is a die-temperature monitor IP for the sky130 analog island of a batte
 
 ## Results
 
-The sensor and the buffer are drawn, and every row below simulates their extracted netlists with the DAC and comparator as schematics ("extracted" in the table). Every figure comes from the run of `.ci/run` on a clean clone of commit 23591eb that ended SIGNOFF PASS for signoff/elbtherm.toml, signoff/elbtherm_sensor.toml and signoff/elbtherm_buffer.toml, in 26 min 45 s on 8 cores. The datasheet (doc/datasheet.md) gives the figures at each corner.
+All four analog blocks are drawn, and every row below simulates their extracted netlists together ("extracted" in the table): the sensor, the buffer, the DAC and the comparator, with the kit's standard cells at the logic interface and the SAR logic through d_cosim. Every figure comes from the run of `.ci/run` on a clean clone of commit fc875a0 that ended SIGNOFF PASS for all five configurations in signoff/ (elbtherm, elbtherm_sensor, elbtherm_buffer, elbtherm_dac and elbtherm_comparator), in 23 min 45 s on 8 cores. The datasheet (doc/datasheet.md) gives the figures at each corner.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| converts_typical, converts | code falls over 4 steps | falls over all 4 steps at every corner (tt: 590, 542, 506, 470, 421 from 0 to 70 C) | extracted | chain bench at each corner |
-| trim_error_typical | 1.5 C at tt | 0.62 C (the 35 C reading at 1.62 V) | extracted | chain bench at tt |
-| trim_error | 3.0 C | 1.02 C (fs), 0.99 C (ss), 0.80 C (ff), 0.62 C (tt), 0.12 C (sf) | extracted | chain bench at each corner |
-| trim_error_stretch, trim_error_typical_stretch | 2.0 C, 1.0 C at tt | met, 1.02 C and 0.62 C | extracted | chain bench |
-| resolution | 0.5 C per code | 0.432 C per code (ss, sf) | extracted | chain bench at each corner |
+| converts_typical, converts | code falls over 4 steps | falls over all 4 steps at every corner (tt: 596, 549, 513, 477, 429 from 0 to 70 C) | extracted | chain bench at each corner |
+| trim_error_typical | 1.5 C at tt | 0.63 C (the 35 C reading at 1.62 V) | extracted | chain bench at tt |
+| trim_error | 3.0 C | 1.25 C (fs, the 35 C reading at 1.98 V), 0.65 C (ss), 0.63 C (tt), 0.61 C (ff), 0.44 C (sf) | extracted | chain bench at each corner |
+| trim_error_stretch, trim_error_typical_stretch | 2.0 C, 1.0 C at tt | met, 1.25 C and 0.63 C | extracted | chain bench |
+| resolution | 0.5 C per code | 0.438 C per code (sf) | extracted | chain bench at each corner |
 | output_sigma | 4 mV | 1.07 mV | extracted | spread bench, 40 seeds at tt |
-| trim_error_mismatch | 1.5 C, 3 sigma | -0.28 C | extracted | spread bench, 40 seeds at tt |
+| trim_error_mismatch | 1.5 C, 3 sigma | -0.29 C | extracted | spread bench, 40 seeds at tt |
 | window_top, window_bottom | 10 %, 3 sigma | 13.6 % (fs), 13.9 % (sf) | extracted | window bench, 40 seeds at every corner |
 | buffer_stability | 60 deg | 73.4 deg | extracted | loop bench, 0 and 70 C |
 | startup | 2000 us | 1072 us (ss, 0 C) | extracted | startup bench, both supply orders |
-| comparator_decision | 0.25 LSB | 0.12 LSB at every corner and supply | schematic | comparator bench on 1.62, 1.8 and 1.98 V |
-| power | 3 uW | 2.19 uW at tt, 25 C: analog 1.76 (buffer with IBIAS 1.35, comparator with its reference copy 0.39, DAC 0.014, interface buffers 0.012, sensor 0.003), routed logic 0.43 | extracted, routed logic | power bench at tt |
-| model_agreement | 0.5 C at tt | 0 C | model against extracted | model bench at tt |
-| model_codes, model_fit (own rows) | 1 code, 61 uV | 0 codes, 34 uV | model against extracted | model bench at tt |
+| comparator_decision (own row) | 0.25 LSB | 0.12 LSB at every corner and supply | extracted | comparator bench on 1.62, 1.8 and 1.98 V |
+| supply_step (own row) | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | extracted | supply_step bench at each corner |
+| power | 3 uW | 2.30 uW at tt, 25 C: analog 1.88 (buffer with IBIAS 1.35, comparator with its reference copy 0.48, DAC 0.028, interface buffers 0.016, sensor 0.003), routed logic 0.43 | extracted, routed logic | power bench at tt |
+| model_agreement | 0.5 C at tt | 0.42 C (one code at 20 C) | model against extracted | model bench at tt |
+| model_codes, model_fit (own rows) | 1 code, 61 uV | 1 code, 34 uV | model against extracted | model bench at tt |
 | logic_bench, logic_codes | 0 failures, 1024 codes | 0, 1024 | model and RTL | logic bench (Icarus) |
 | logic_reset | 0 unknowns | 0 | RTL | logic bench (Icarus) |
 | logic_setup_slack, logic_hold_slack | 0 ns | 1165.5 ns (ss), 0.17 ns (ff) | routed logic | flow bench, ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate |
 | logic_route | 0 | 0 | routed logic | flow bench |
 | startup of the drawn sensor | 2000 us | 1025 us (ss, 0 C); cell 5653 um2 | extracted | sensor_startup bench, signoff/elbtherm_sensor.toml |
 | stability of the drawn buffer | 60 deg | 73.3 deg; cell 2630 um2 | extracted | buffer_loop bench, signoff/elbtherm_buffer.toml |
+| dnl of the drawn DAC (own row) | 0.5 LSB, every seed | 0.39 LSB; cell 22137 um2 | extracted | dac_bits bench, 40 seeds at tt, signoff/elbtherm_dac.toml |
+| band of the drawn comparator (own row) | 0.25 LSB | 0.12 LSB at every corner and supply; cell 21204 um2 | extracted | comparator_band bench, signoff/elbtherm_comparator.toml |
 
-Four planted faults are caught in the same run: the comparator's latch reset on the wrong clock phase (comparator_decision), the sensor's lower device with half its fingers in schematic and layout alike (window_top, 3.4 % at fs), and two faults of the SAR logic, a bit kept on the wrong comparator sense and one sampling cycle in place of two (logic_bench). A fifth, one input unit of the buffer's pair left off its line in the layout, is caught by LVS in signoff/elbtherm_buffer.toml.
+The supply_step row converts at the corner's own temperature and supply, then with VDD stepped by 0.1 V inwards inside B7 and back inside B3 (1.62 to 1.72 V, 1.98 to 1.88 V, 1.8 V both ways), then twice with a 1 MHz sine of 20 mV on VDD, and takes the largest difference from the steady code. The stepped conversions moved by at most one code and the rippled ones by 0 or -1.
 
-The bare core falls by 0.287 mV/C at tt and 0.276 mV/C at ss, and bows after its own trim by 0.46 C at tt and 0.83 C at ss (sensor bench, extracted, `make test`). Its lower device stays at 24 /V of gm/ID or more and its upper one at 16.5 /V or more. One reading carries an estimated 70.8 uV of noise at tt (0.24 C rms at the corner's slope) and up to 80.3 uV at ff (noise bench, estimates from `.noise`). The error budget at every corner, the model's long records and the plots are in the datasheet.
+Six planted faults are caught in the same run: the comparator's latch reset on the wrong clock phase in schematic and layout alike (comparator_band, 8192 LSB), the sensor's lower device with half its fingers in schematic and layout alike (window_top, 3.4 % at fs), two faults of the SAR logic, a bit kept on the wrong comparator sense and one sampling cycle in place of two (logic_bench, 1299 and 5204 failures), one input unit of the buffer's pair left off its line in the layout (LVS of the buffer), and one unit of bit 8 wired to bit 7's line in the array script (LVS of the DAC).
+
+The bare core falls by 0.287 mV/C at tt and 0.276 mV/C at ss, and bows after its own trim by 0.46 C at tt and 0.83 C at ss (sensor bench, extracted, `make test`). Its lower device stays at 24 /V of gm/ID or more and its upper one at 16.5 /V or more. The reading moves by 1.40 (ff) to 1.56 C (ss) for each millivolt of VSENS, and by 0.73 (fs) to 1.00 C (sf) when the whole ladder drifts by 0.1 % (sensor bench). One reading carries an estimated 68.7 uV of noise at tt (0.23 C rms at the corner's slope) and up to 75.8 uV at ff (noise bench, estimates from `.noise`). The error budget at every corner, the model's long records and the plots are in the datasheet.
+
+### Run time
+
+The test command builds everything (1.5 min), runs pytest and the sensor and noise benches at every corner (2.9 min), then the five configurations side by side (19.4 min), 23 min 45 s in all. The table gives each bench's longest single run and the span from its first run's start to its last run's end in that CI run, while the other benches shared the 8 cores.
+
+| Configuration | Bench | Runs | Longest run | Span |
+|---|---|---|---|---|
+| elbtherm | chain | 5 | 9.8 min (fs) | 9.8 min |
+| elbtherm | comparator | 15 | 2.9 min | 8.8 min |
+| elbtherm | supply_step | 5 | 5.1 min (tt) | 5.1 min |
+| elbtherm | model | 1 | 4.3 min | 4.3 min |
+| elbtherm | window | 200 | 0.1 min | 3.3 min |
+| elbtherm | power | 1 | 2.0 min | 2.0 min |
+| elbtherm | startup | 10 | 0.4 min | 1.0 min |
+| elbtherm | spread | 40 | 0.1 min | 0.7 min |
+| elbtherm | loop | 10 | 0.1 min | 0.2 min |
+| elbtherm | logic, flow | 1 each | under 0.1 min | |
+| elbtherm | four faults | | | 2.3 min |
+| elbtherm_comparator | comparator_band | 15 | 1.0 min | 1.5 min, and 2.8 min for its fault |
+| elbtherm_dac | dac_bits | 40 | 0.1 min | 0.4 min |
+| elbtherm_sensor | sensor_startup | 10 | 0.1 min | 0.1 min |
+| elbtherm_buffer | buffer_loop | 10 | under 0.1 min | 0.1 min |
+
+The monitor's configuration took 17.1 min for its rows and 2.3 min for its faults. DRC, LVS and extraction of each drawn cell take under 30 s. An earlier run on commit 2573bbb, before the noise bench's fix, took 26 min 6 s and gave the same figure for every row.
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
@@ -49,7 +78,7 @@ signoff/pending, which CI prints, holds the one part of the specification that i
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machines (`signoff help`). It runs the benches of signoff/elbtherm.toml at the five corners of the locked limits (signoff/elbtherm.limits.toml, a copy of the specification's rows) and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the build machines (`signoff help`). It runs the benches of signoff/elbtherm.toml at the five corners of the locked limits (signoff/elbtherm.limits.toml, a copy of the specification's rows) and holds each figure to its limit. Each drawn cell has a configuration of its own (signoff/elbtherm_sensor.toml, elbtherm_buffer.toml, elbtherm_dac.toml and elbtherm_comparator.toml), which checks its DRC and LVS and holds one row on that block alone. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -97,7 +126,7 @@ Window taps and the clock period are in design/params.spice, which every bench i
 
 ## Measurement
 
-The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. The comparator bench's post (`python3 -m elbtherm.runtime`) prints its wall time per simulated microsecond. The command benches are elbtherm.model (block runs, the fit, the model in Icarus and the chain at 0, 20, 50 and 70 C), elbtherm.logic (the self-checking testbench benches/sar_logic_tb.sv and the reset test benches/sar_reset_tb.sv in Icarus) and elbtherm.flow (slack at both Liberty views and the router's violations on the routed database), and the power deck's post is elbtherm.power (OpenSTA on the routed netlist). elbtherm.budget prints the error budget. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
+The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. The supply-step bench's post (`python3 -m elbtherm.supply_step`) reads the steady, stepped and rippled conversions in their order and fails on any other sequence. The comparator and band benches' post (`python3 -m elbtherm.runtime`) prints their wall time per simulated microsecond. The dac_bits deck reads each bit's capacitance at the top plate by `.ac` and computes the DNL at the major transitions itself. The command benches are elbtherm.model (block runs, the fit, the model in Icarus and the chain at 0, 20, 50 and 70 C), elbtherm.logic (the self-checking testbench benches/sar_logic_tb.sv and the reset test benches/sar_reset_tb.sv in Icarus) and elbtherm.flow (slack at both Liberty views and the router's violations on the routed database), and the power deck's post is elbtherm.power (OpenSTA on the routed netlist). elbtherm.budget prints the error budget. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
 
 ## Documents
 

@@ -14,7 +14,7 @@ elbtherm is a die-temperature monitor IP for the sky130 analog island of a batte
                                         CLK, START, RST_N ─►           ─► CODE[9:0], DONE, VALID
 ```
 
-The sensor is a diode-connected pfet_01v8 (16 fingers of 4/16 um, body on VSENS) on a diode-connected nfet_01v8 (32 fingers of 48/0.5 um), both in weak inversion at every corner and temperature, with a 1 pF MIM filter on their midpoint vctat. The buffer is a five-transistor follower with a pfet_01v8 input pair in its own well, an nfet_01v8 mirror and a tail mirrored 1:5 from IBIAS. The DAC is a binary array of 1024 MIM units of 6.1 fF plus a termination unit, sampled on its bottom plates with the top plate on VREFN. The comparator's reference input holds VREFN sampled onto a copy of the array, so the kick-back of each decision is common-mode.
+The sensor is a diode-connected pfet_01v8 (16 fingers of 4/16 um, body on VSENS) on a diode-connected nfet_01v8 (32 fingers of 48/0.5 um), both in weak inversion at every corner and temperature, with a 1 pF MIM filter on their midpoint vctat. The buffer is a five-transistor follower with a pfet_01v8 input pair in its own well, an nfet_01v8 mirror and a tail mirrored 1:5 from IBIAS. The DAC is a binary array of 1023 MIM units of 6.1 fF in ten bits plus a termination unit, sampled on its bottom plates with the top plate on VREFN. The comparator's reference input holds VREFN sampled onto a copy of the array, drawn from the same unit, which is sampled with the top plate and held from the end of sampling through B0, so the kick-back of each decision and a change of VDD during the bit cycles are common-mode. The comparator's input pair sits in a well of its own fed from VDD through a low-pass, and so does the driver of the sampling switches, so a ripple on VDD does not reach the inputs.
 
 ## Pins
 
@@ -58,40 +58,73 @@ The trim removes the gain and offset of the core, the buffer, the DAC and the co
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 23591eb, which ended SIGNOFF PASS for all three configurations in 26 min 45 s on 8 cores. The sensor and the buffer are simulated from their extracted layouts and the DAC and comparator from their schematics ("extracted" below). Chain figures are single noiseless conversions.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit fc875a0, which ended SIGNOFF PASS for all five configurations in 23 min 45 s on 8 cores. The sensor, the buffer, the DAC and the comparator are all simulated from their extracted layouts ("extracted" below). Chain figures are single noiseless conversions.
 
 | Corner | Process, VDD, temperature | Codes at 0, 20, 35, 50, 70 C | Trimmed error | Resolution | Window top, bottom (3 sigma) |
 |---|---|---|---|---|---|
-| tt | tt, 1.8 V, 25 C | 590, 542, 506, 470, 421 | 0.62 C | 0.414 C/code | 39.6 %, 38.9 % |
-| ss | ss, 1.62 V, 0 C, high R and C | 625, 581, 546, 510, 463 | 0.99 C | 0.432 C/code | 36.2 %, 42.9 % |
-| ff | ff, 1.98 V, 70 C, low R and C | 551, 502, 464, 427, 377 | 0.80 C | 0.402 C/code | 43.1 %, 34.9 % |
-| sf | sf, 1.62 V, 0 C | 327, 281, 246, 211, 165 | 0.12 C | 0.432 C/code | 65.3 %, 13.9 % |
-| fs | fs, 1.62 V, 70 C | 854, 806, 769, 732, 683 | 1.02 C | 0.409 C/code | 13.6 %, 64.5 % |
+| tt | tt, 1.8 V, 25 C | 596, 549, 513, 477, 429 | 0.63 C | 0.419 C/code | 39.6 %, 38.9 % |
+| ss | ss, 1.62 V, 0 C, high R and C | 631, 586, 552, 517, 470 | 0.65 C | 0.435 C/code | 36.2 %, 42.9 % |
+| ff | ff, 1.98 V, 70 C, low R and C | 557, 509, 472, 434, 386 | 0.61 C | 0.409 C/code | 43.1 %, 34.9 % |
+| sf | sf, 1.62 V, 0 C | 332, 286, 252, 217, 172 | 0.44 C | 0.438 C/code | 65.3 %, 13.9 % |
+| fs | fs, 1.62 V, 70 C | 861, 814, 777, 741, 693 | 1.25 C | 0.417 C/code | 13.6 %, 64.5 % |
 
-The trimmed error is the worst of the readings at 20, 35 and 50 C and of 35 C on 1.62 V and 1.98 V, against the trim at the corner's own supply (chain bench). The window margins are 3 sigma of 40 mismatch samples at 0 and 70 C (window bench). The corner names the process, supply and temperature at which the other benches run. The chain and window benches sweep temperature themselves.
+The trimmed error is the worst of the readings at 20, 35 and 50 C and of 35 C on 1.62 V and 1.98 V, against the trim at the corner's own supply (chain bench). At fs the worst is the 35 C reading at 1.98 V (774 against 777 at 1.62 V), the drawn comparator's trip moving with the supply. The window margins are 3 sigma of 40 mismatch samples at 0 and 70 C (window bench). The corner names the process, supply and temperature at which the other benches run. The chain and window benches sweep temperature themselves.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| trimmed error, typical | 1.5 C | 0.62 C | chain bench at tt, extracted |
-| trimmed error, every corner | 3.0 C | 1.02 C (fs) | chain bench, extracted |
-| resolution | 0.5 C/code | 0.432 C/code (ss, sf) | chain bench, extracted |
+| trimmed error, typical | 1.5 C | 0.63 C | chain bench at tt, extracted |
+| trimmed error, every corner | 3.0 C | 1.25 C (fs) | chain bench, extracted |
+| resolution | 0.5 C/code | 0.438 C/code (sf) | chain bench, extracted |
 | output sigma at 25 C before trim | 4 mV | 1.07 mV | spread bench, 40 samples at tt, extracted |
-| trimmed error at 35 C over mismatch | 1.5 C, 3 sigma | -0.28 C (mean -0.26 C, 3 sigma 0.02 C) | spread bench, 40 samples at tt, extracted |
+| trimmed error at 35 C over mismatch | 1.5 C, 3 sigma | -0.29 C (mean -0.26 C, 3 sigma 0.02 C) | spread bench, 40 samples at tt, extracted |
 | buffer phase margin, DAC on and off | 60 deg | 73.4 deg (fs, 70 C) | loop bench at 0 and 70 C, extracted |
 | start-up to 0.1 mV | 2000 us | 1072 us (ss, 0 C) | startup bench, both supply orders, extracted |
-| comparator decisions | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator bench, schematic |
-| total power | 3 uW | 2.19 uW | power bench at tt, extracted, with the routed logic |
-| model against transistors | 0.5 C | 0 C (equal codes at 0, 20, 50 and 70 C) | model bench at tt |
+| comparator decisions | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator bench, extracted |
+| supply step and ripple during a conversion | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | supply-step bench, extracted |
+| DAC linearity at codes 128, 256, 512, 768 | 0.5 LSB, every seed | 0.39 LSB | dac_bits bench, 40 samples at tt, extracted DAC |
+| comparator band, comparator alone | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator_band bench, extracted comparator |
+| total power | 3 uW | 2.30 uW | power bench at tt, extracted, with the routed logic |
+| model against transistors | 0.5 C | 0.42 C (one code at 20 C) | model bench at tt |
 
-The bare core falls by 0.276 (ss) to 0.296 (ff) mV/C, sits between 0.092 V (sf, 70 C) and 0.176 V (fs, 0 C), and bows by 0.46 C at tt and 0.83 C at ss after its own trim (sensor bench, extracted). The buffer adds an opposite bow of 0.07 to 0.31 C. The drawn sensor is 5653 um2 and the drawn buffer 2630 um2.
+The bare core falls by 0.276 (ss) to 0.296 (ff) mV/C, sits between 0.092 V (sf, 70 C) and 0.176 V (fs, 0 C), and bows by 0.46 C at tt and 0.83 C at ss after its own trim (sensor bench, extracted). The buffer adds an opposite bow of 0.07 to 0.31 C. The drawn sensor is 5653 um2, the buffer 2630 um2, the DAC 22137 um2 and the comparator 21204 um2.
 
 ![vctat of the bare core at the five corners](sensor_vctat.png)
 
 The plot is made by `make plots` (tools/plot_sensor.py) from the sensor's schematic, which gives the extracted levels within 0.12 mV.
 
+## Supply and reference sensitivity
+
+The core's midpoint follows VSENS with a gain of about 0.42, so the reading moves with VSENS and with the ladder that gives VSENS, VREFP and VREFN. The sensor bench prints both sensitivities at 35 C at each corner (extracted sensor; the buffer's gain is close to one and the trim removes it).
+
+| Corner | Reading per mV of VSENS | Reading for 0.1 % of ladder drift |
+|---|---|---|
+| tt | 1.48 C | 0.86 C |
+| ss | 1.56 C | 0.91 C |
+| ff | 1.40 C | 0.83 C |
+| sf | 1.51 C | 1.00 C |
+| fs | 1.45 C | 0.73 C |
+
+A drift of the whole ladder moves VSENS, VREFN and the window together, so its sensitivity is lower than that of VSENS alone. The two-point trim removes a fixed error of the ladder and the part of its drift with temperature that is linear from 0 to 70 C. Any change of the ladder after the trim (load, ageing, a drift that is not linear in temperature) reaches the reading at the rates above, so VSENS must be held to about 0.2 mV for the reading to stay within 0.3 C of its trim.
+
+VDD does not reach the reading. The reference copy is held from the end of sampling through B0 and floats with the top plate, the input pair's well and the driver of the sampling switches run from VDD through low-pass filters, and a step or a ripple of VDD during a conversion moves it by at most one code. The supply-step bench converts at the corner's own temperature and supply, then with VDD stepped by 0.1 V inwards a quarter cycle into B7 and back a quarter cycle into B3 (100 ns edges), then twice with a 1 MHz sine of 20 mV on VDD.
+
+| Corner | Steady code | Step in and back | 20 mV ripple at 1 MHz |
+|---|---|---|---|
+| tt | 537 | 0 (1.8 to 1.9 V), 0 (1.8 to 1.7 V) | -1, -1 |
+| ss | 631 | -1 (1.62 to 1.72 V) | -1, -1 |
+| ff | 386 | 0 (1.98 to 1.88 V) | 0, 0 |
+| sf | 332 | 0 (1.62 to 1.72 V) | -1, 0 |
+| fs | 693 | 0 (1.62 to 1.72 V) | -1, -1 |
+
+The static supply dependence remains: the 35 C reading moves by up to 3 codes between 1.62 V and 1.98 V at fs (chain bench), so the trim should be taken at the supply of use.
+
+## Converter linearity
+
+Every unit of the drawn array is a MIM device of its own, so the array's mismatch is simulated unit by unit. The dac_bits bench reads each bit's capacitance at the extracted top plate by `.ac` and computes the DNL at the major transitions (codes 128, 256, 512 and 768) over 40 mismatch samples at tt. The largest DNL of any sample is 0.39 LSB against 0.5 LSB. At the nominal sample the DNL is -0.20 to -0.22 LSB at every major transition, because the bottom-plate lines of the low bits pick up the top plate's fringe where they cross the row gaps under its metal4 mesh, and the mismatch spreads the DNL at 512 by about 0.06 LSB (sigma). The comparator's own decision band, with its INN on a capacitor of the top plate's measured 6.91 pF, is 15 uV (0.12 LSB) at every corner and supply (comparator_band bench).
+
 ## Error budget
 
-The budget below splits the trimmed-error allowance at each corner. It is printed by `make budget` (elbtherm.budget) at commit 23591eb, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with the sensor and buffer extracted. All terms are in C.
+The budget below splits the trimmed-error allowance at each corner. It is printed by `make budget` (elbtherm.budget) at commit 23591eb, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with the sensor and buffer extracted and the DAC and comparator as schematics. It was not run again on the drawn converter. The noise of one reading on the drawn converter is given below the table. All terms are in C.
 
 | Corner | Curvature | Quantization | Settling | Mismatch | Noise, one reading | Total | Allowance | Total, 16 averaged |
 |---|---|---|---|---|---|---|---|---|
@@ -103,21 +136,21 @@ The budget below splits the trimmed-error allowance at each corner. It is printe
 
 Curvature is the bare core's worst trimmed error plus the buffer's bow at 35 C, taken with both signs adding although the two oppose. Quantization is one code at the corner's resolution, for the reading and both trim points. Settling is a quarter code, the plan's bound for the sampling network from any previous state. The chain's two codes after a reset at 70 C agree within one code at every corner, which is as fine as the chain can show it. Mismatch is 3 sigma of the trimmed error at 35 C over 40 samples at tt. Noise is 3 sigma of one reading.
 
-The noise of one reading is an estimate from `.noise` (noise bench): 70.8 uV rms at tt (0.24 C rms at the corner's slope) and at most 80.3 uV at ff (0.27 C rms). Averaged over 16 conversions it falls to 0.06 C rms at tt. With single readings the typical total exceeds the 1.5 C allowance because the core's slope is 0.29 mV/C against the 0.42 mV/C that the allowance assumed, so an application that needs 1.5 C at 25 C should average 16 conversions (1.6 ms). The trim points are taken from 16-conversion averages in any case.
+The noise of one reading is an estimate from `.noise` (noise bench): 70.8 uV rms at tt (0.24 C rms at the corner's slope) and at most 80.3 uV at ff (0.27 C rms) at commit 23591eb, and on the drawn converter at commit fc875a0 68.7 uV at tt (0.23 C rms) and at most 75.8 uV at ff (0.25 C rms). Averaged over 16 conversions it falls to 0.06 C rms at tt. With single readings the typical total exceeds the 1.5 C allowance because the core's slope is 0.29 mV/C against the 0.42 mV/C that the allowance assumed, so an application that needs 1.5 C at 25 C should average 16 conversions (1.6 ms). The trim points are taken from 16-conversion averages in any case.
 
 ## Power
 
-At tt, 25 C, 1.8 V and 10 kS/s in back-to-back conversion the monitor takes 2.19 uW (power bench, extracted sensor and buffer).
+At tt, 25 C, 1.8 V and 10 kS/s in back-to-back conversion the monitor takes 2.30 uW (power bench, all four analog blocks extracted).
 
 | Part | Power |
 |---|---|
 | buffer with its IBIAS mirror | 1.347 uW |
-| comparator with its reference copy | 0.386 uW |
-| DAC and tap charge | 0.014 uW |
-| interface buffers at the logic | 0.012 uW |
+| comparator with its reference copy | 0.481 uW |
+| DAC and tap charge | 0.028 uW |
+| interface buffers at the logic | 0.016 uW |
 | sensor, from VSENS | 0.003 uW |
 | SAR logic, routed | 0.429 uW (internal 0.313, switching 0.115, leakage 0.001) |
-| total | 2.19 uW |
+| total | 2.30 uW |
 
 The logic's share is OpenSTA's report on the routed netlist with the typical Liberty (tt, 25 C, 1.80 V) and the flow's extracted parasitics, with the activity of five back-to-back conversions at 120 kHz simulated in Icarus on the routed netlist with the PDK's cell models.
 
@@ -153,10 +186,10 @@ and its converter holds vbuf when sample_top falls and keeps a bit when the held
 | BUFFER_GAIN | 1.022 |
 | BUFFER_CURVATURE | 0.378 /V |
 | VREFN | 75.1 mV |
-| VREFP, effective | 199.84 mV |
-| COMPARATOR_OFFSET, effective | 351 uV |
+| VREFP, effective | 201.51 mV |
+| COMPARATOR_OFFSET, effective | -1297 uV |
 
-VREFP and COMPARATOR_OFFSET are the converter's effective window and offset, not the tap and the comparator alone. The trips lie 203 uV (0 C) and 245 uV (70 C) above the nominal trial levels, and the array's termination unit scales the trial levels by 1024/1025, so both land in these two parameters. The model's vbuf lies within 34 uV of the block runs, its codes equal the chain's at all four temperatures, and its 35 C code equals the chain's 506 without being fitted there.
+VREFP and COMPARATOR_OFFSET are the converter's effective window and offset, not the tap and the comparator alone. The trips lie 486 uV (0 C) and 717 uV (70 C) below the nominal trial levels, mostly the drawn comparator's own offset, and the array's fringe and termination unit scale the trial levels, so both land in these two parameters. The model's vbuf lies within 34 uV of the block runs, and its codes equal the chain's at 0, 50 and 70 C and differ by one at 20 C (548 against 549), which is the 0.42 C of the agreement row.
 
 The long records are taken on the model (`make model-records`, at commit 23591eb, tt parameters). Over 0 to 70 C in 0.1 C steps the model's trimmed error is at most -0.47 C (at 42.3 C) and 0.23 C rms, which is curvature and quantization alone. Its converter has all 1023 transitions with no missing code (vbuf steps of 1/64 code), DNL and INL below 1e-5 LSB, as an ideal array and one offset give.
 
@@ -166,12 +199,23 @@ The plot is made by `make model-records` (tools/plot_model.py).
 
 ## Layout
 
-The sensor and the buffer are each drawn by one Magic script (layout/elbtherm_sensor.tcl, layout/elbtherm_buffer.tcl) and pass DRC and LVS in their own configurations. The sensor's fingers lie in rows with a dummy at both ends, and the buffer's input pair is a common centroid (DABBAD).
+Each analog block is drawn by one Magic script and passes DRC in KLayout and Magic and LVS in its own configuration. The sensor's fingers lie in rows with a dummy at both ends, and the buffer's input pair is a common centroid (DABBAD). The DAC's 1024 units (layout/elbtherm_cap_unit.tcl, 1.6 um MIM squares) sit in a 32 by 32 grid inside a ring of 132 dummy units on VSS. Bits 9 to 6 take whole columns in mirrored pairs about the centre, and bits 5 to 0 and the termination unit share the two centre columns, so every bit's centroid lies on the array's centre. The top plate runs on a metal4 mesh over every row and column gap, clear of the metal2 bit lines below, and carries 640 fF of extracted wiring and fringe beside the 6.27 pF of its units. The comparator's input pair is a common centroid with dummies in a well of its own, its integrating capacitors are two equal MIMs side by side, and its reference copy is 1025 of the DAC's units on the same grid and mesh, whose node carries 675 fF of wiring, so the copy's 6.95 pF follows the top plate's 6.91 pF within 0.6 %.
+
+| Cell | Area | Extracted wiring |
+|---|---|---|
+| sensor | 5653 um2 | 675 fF |
+| buffer | 2630 um2 | 269 fF |
+| DAC | 22137 um2 | 1687 fF |
+| comparator | 21204 um2 | 1217 fF |
 
 ![sensor layout](sensor_layout.png)
 
 ![buffer layout](buffer_layout.png)
 
+![DAC layout](dac_layout.png)
+
+![comparator layout](comparator_layout.png)
+
 ## Limitations
 
-The DAC and the comparator are not drawn yet, so their wiring is an estimate. The core's bow (0.46 C at tt, 0.83 C at ss), its level (0.092 V at sf and 70 C) and the upper device's gm/ID (16.5 /V at 70 C) miss the plan's targets of 0.3 C, 1.0 C, 0.15 V and 20 /V, and the follower settles a 200 mV step at ss, 70 C and high C in 14.6 us against the 12 us budgeted, within the 16.7 us of sampling. The logic's 0.43 uW exceeds its 0.4 uW share of the power plan, within the total. No thermal alert is provided yet.
+The drawn comparator trips 0.6 to 2.1 mV below its schematic at tt, ff, sf and fs (comparator_band bench: -765 uV at tt, -2.1 mV at ff), and its trip moves by about 0.3 mV over the supply range at fs. The trim removes a constant offset and its linear drift, and the supply-step row holds, but the 35 C reading at fs on 1.98 V lies 3 codes from the one on 1.62 V. The DAC's low bits are about 0.2 LSB heavy from the top plate's fringe. The core's bow (0.46 C at tt, 0.83 C at ss), its level (0.092 V at sf and 70 C) and the upper device's gm/ID (16.5 /V at 70 C, ff) miss the plan's targets of 0.3 C, 1.0 C, 0.15 V and 20 /V. The follower settled a 200 mV step at ss, 70 C and high C in 14.6 us against the 12 us budgeted (schematic array), and the drawn array adds about 8 % of fringe capacitance to its load, which the chain's two codes after a reset at 70 C (equal at every corner) cover but no settling bench has timed. The logic's 0.43 uW exceeds its 0.4 uW share of the power plan, within the total. No thermal alert is provided yet.

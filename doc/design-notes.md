@@ -206,4 +206,4 @@ With the drawn comparator the noise bench's held copy found an operating point a
 
 ## Offset of the drawn comparator
 
-The drawn comparator trips at -765 uV on its band bench at tt and 1.8 V, and at +120 (ss), -2100 (ff), -585 (sf) and -1155 uV (fs), against -60 uV for its schematic at tt. In the whole converter path at tt the trip lies at -486 uV at 0 C and -717 uV at 70 C (model bench), against +203 and +245 uV with the schematic comparator, so the chain's codes rose by about six. The wiring couples the two inputs to the swinging nodes within a fraction of a femtofarad of each other, which accounts for well under 0.1 mV, so the rest is taken to come from the latch's own imbalance referred to the input. A constant offset and its linear drift over temperature are removed by the trim, its dependence on VDD is within the supply-step row (at most one code), and the monitor's comparator bench now repeats its coarse pass when the trip lies outside it (at fs it lay at -990 uV, outside the first pass's 0.83 mV). It was not traced further.
+The drawn comparator trips at -765 uV on its band bench at tt and 1.8 V, and at +120 (ss), -2100 (ff), -585 (sf) and -1155 uV (fs), against -60 uV for its schematic at tt. In the whole converter path at tt the trip lies at -486 uV at 0 C and -717 uV at 70 C (model bench), against +203 and +245 uV with the schematic comparator, so the chain's codes rose by about six. The extracted wiring shows where the two sides differ: INN has 0.96 fF to clock_bar that the copy's node lacks, which kicks it by about 0.25 mV when the clock rises, and 0.7 fF more to the tail (about 0.1 mV), integ_p has 1.9 fF more to the tail than integ_n, and the decision nodes differ by 0.3 fF (latch_p and latch_n) and 0.6 fF (set_n and reset_n). By hand the first two could account for about half of the shift at tt, and the rest may come from the decision nodes' imbalance referred to the input. Neither was confirmed by a run. A constant offset and its linear drift over temperature are removed by the trim, its dependence on VDD is within the supply-step row (at most one code), and the monitor's comparator bench now repeats its coarse pass when the trip lies outside it (at fs it lay at -990 uV, outside the first pass's 0.83 mV).
