@@ -231,5 +231,5 @@ The monitor with every row met and the sensor and buffer drawn was read as at a 
    * - 32
      - A 1 MHz sine of 20 mV on VDD moved the code by up to 6 codes (sf), and by 3 to 4 codes at tt with the copy held. The ripple reached both gates of the pair through their gate-body capacitance, and left the top plate through the DAC's taps but the copy straight to VSS, so it became differential. The gates of the sampling switches added their own share on the bottom plates while sampling.
      - serious
-     - The pair's bodies sit in a well of their own fed from VDD through two long PMOS devices with a PMOS capacitor in the same well, a low-pass near 100 kHz. The driver of the sampling switches runs from a supply filtered the same way.
+     - The pair's bodies sit in a well of their own fed from VDD through two long PMOS devices with a PMOS capacitor of about 2 pF in the same well, a low-pass near 50 kHz. The driver of the sampling switches runs from a supply filtered the same way.
      - row ``supply_step`` at every corner

@@ -190,7 +190,7 @@ A fall of VDD by 0.1 V inside B7 raised the top plate and the comparator's refer
 
 ## Ripple through the pair's bodies
 
-With 20 mV of ripple on the comparator's supply alone, the trip point moved by about 165 uV either way with the ripple's phase (a bench of the DAC and comparator alone with a 2 us clock). The ripple reached both gates of the pair through their gate-body capacitance and left the top plate through the bottom plates, their switches and the 10 kOhm taps, but the copy straight to VSS, so it became differential. The shift disappeared with ideal taps and with the bodies on a quiet supply. The pair now sits in a well of its own (pair_well), fed from VDD through two pfet_01v8 of 0.42/8 in series and held by a pfet_01v8 of 32/8 as a capacitor, which cut the shift to about 15 uV. Moving the copy's bottom plates to the VREFN tap instead, to match the top plate's return, was tried and dropped, because the kick-back through the shared tap gave an offset of -480 uV and a larger shift.
+With 20 mV of ripple on the comparator's supply alone, the trip point moved by about 165 uV either way with the ripple's phase (a bench of the DAC and comparator alone with a 2 us clock). The ripple reached both gates of the pair through their gate-body capacitance and left the top plate through the bottom plates, their switches and the 10 kOhm taps, but the copy straight to VSS, so it became differential. The shift disappeared with ideal taps and with the bodies on a quiet supply. The pair now sits in a well of its own (pair_well), fed from VDD through two pfet_01v8 of 0.42/8 in series and held by a PMOS capacitor in the same well. With 1 pF of capacitor the shift fell to about 15 uV, and the final 32/8 device gives about 2 pF (next note). Moving the copy's bottom plates to the VREFN tap instead, to match the top plate's return, was tried and dropped, because the kick-back through the shared tap gave an offset of -480 uV and a larger shift.
 
 ## Ripple through the sampling switches
 
