@@ -124,19 +124,19 @@ Every unit of the drawn array is a MIM device of its own, so the array's mismatc
 
 ## Error budget
 
-The budget below splits the trimmed-error allowance at each corner. It is printed by `make budget` (elbtherm.budget) at commit 23591eb, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with the sensor and buffer extracted and the DAC and comparator as schematics. It was not run again on the drawn converter. The noise of one reading on the drawn converter is given below the table. All terms are in C.
+The budget below splits the trimmed-error allowance at each corner. It is printed by `make budget` (elbtherm.budget) at commit 8580b94, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with all four analog blocks extracted. All terms are in C.
 
 | Corner | Curvature | Quantization | Settling | Mismatch | Noise, one reading | Total | Allowance | Total, 16 averaged |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.59 | 0.42 | 0.10 | 0.02 | 0.72 | 1.86 | 1.5 | 1.32 |
-| ss | 0.96 | 0.43 | 0.11 | 0.02 | 0.66 | 2.18 | 3.0 | 1.69 |
-| ff | 0.34 | 0.41 | 0.10 | 0.02 | 0.80 | 1.67 | 3.0 | 1.07 |
-| sf | 0.75 | 0.43 | 0.11 | 0.02 | 0.71 | 2.03 | 3.0 | 1.49 |
-| fs | 0.49 | 0.41 | 0.10 | 0.02 | 0.77 | 1.79 | 3.0 | 1.21 |
+| tt | 0.59 | 0.42 | 0.10 | 0.02 | 0.70 | 1.84 | 1.5 | 1.31 |
+| ss | 0.96 | 0.43 | 0.11 | 0.02 | 0.65 | 2.17 | 3.0 | 1.68 |
+| ff | 0.34 | 0.41 | 0.10 | 0.02 | 0.75 | 1.62 | 3.0 | 1.06 |
+| sf | 0.75 | 0.43 | 0.11 | 0.02 | 0.69 | 2.00 | 3.0 | 1.49 |
+| fs | 0.49 | 0.41 | 0.10 | 0.02 | 0.75 | 1.77 | 3.0 | 1.21 |
 
 Curvature is the bare core's worst trimmed error plus the buffer's bow at 35 C, taken with both signs adding although the two oppose. Quantization is one code at the corner's resolution, for the reading and both trim points. Settling is a quarter code, the plan's bound for the sampling network from any previous state. The chain's two codes after a reset at 70 C agree within one code at every corner, which is as fine as the chain can show it. Mismatch is 3 sigma of the trimmed error at 35 C over 40 samples at tt. Noise is 3 sigma of one reading.
 
-The noise of one reading is an estimate from `.noise` (noise bench): 70.8 uV rms at tt (0.24 C rms at the corner's slope) and at most 80.3 uV at ff (0.27 C rms) at commit 23591eb, and on the drawn converter at commit fc875a0 68.7 uV at tt (0.23 C rms) and at most 75.8 uV at ff (0.25 C rms). Averaged over 16 conversions it falls to 0.06 C rms at tt. With single readings the typical total exceeds the 1.5 C allowance because the core's slope is 0.29 mV/C against the 0.42 mV/C that the allowance assumed, so an application that needs 1.5 C at 25 C should average 16 conversions (1.6 ms). The trim points are taken from 16-conversion averages in any case.
+The noise of one reading is an estimate from `.noise` (noise bench): 68.7 uV rms at tt (0.23 C rms at the corner's slope) and at most 75.8 uV at ff (0.25 C rms), against 70.8 and 80.3 uV with the schematic converter. Averaged over 16 conversions it falls to 0.06 C rms at tt. With single readings the typical total exceeds the 1.5 C allowance because the core's slope is 0.29 mV/C against the 0.42 mV/C that the allowance assumed, so an application that needs 1.5 C at 25 C should average 16 conversions (1.6 ms). The trim points are taken from 16-conversion averages in any case.
 
 ## Power
 
