@@ -70,7 +70,7 @@ The test command builds everything (1.5 min), runs pytest and the sensor and noi
 | elbtherm_sensor | sensor_startup | 10 | 0.1 min | 0.1 min |
 | elbtherm_buffer | buffer_loop | 10 | under 0.1 min | 0.1 min |
 
-The monitor's configuration took 17.1 min for its rows and 2.3 min for its faults. DRC, LVS and extraction of each drawn cell take under 30 s. An earlier run on commit 2573bbb, before the noise bench's fix, took 26 min 6 s and gave the same figure for every row.
+The monitor's configuration took 17.1 min for its rows and 2.3 min for its faults. DRC, LVS and extraction of each drawn cell take under 30 s. An earlier run on commit 2573bbb, before the noise bench's fix, took 26 min 6 s and gave the same figure for every row. A run on commit 8816550, whose changes after fc875a0 are documentation and the crossings configuration, gave the same figures in 27 min 4 s.
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
