@@ -8,10 +8,11 @@ vrefn_tap refn_ladder 0 {vrefn_level}
 rrefn_tap refn_ladder vrefn 10k
 
 * top plate: one kit MIM of the drawn array's measured top-plate capacitance, 1024 units of
-* 6.125 fF and 640 fF of extracted wiring and fringe. The side is set from the typical MIM
-* densities (2.0 fF/um2, 0.19 fF/um), so the capacitor follows the cap corner as the array does.
+* 6.125 fF and 640 fF of extracted wiring and fringe. The side is set from the kit model's typical
+* 2.0 fF/um2 over the drawn side plus its 0.15 um bias, so the capacitor follows the cap corner
+* as the array does.
 .param ctop=6.91p
-.param top_side={(sqrt(0.38*0.38 + 2.0*ctop/1e-15) - 0.38) / 2.0}
+.param top_side={sqrt(ctop/2e-15) - 0.15}
 xtop top bottom sky130_fd_pr__cap_mim_m3_1 w={top_side} l={top_side} mf=1 m=1
 
 * top-plate switch to VREFN, the DAC's 1/0.15 device on a buf_1 from sample, as the DAC drives it

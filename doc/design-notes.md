@@ -207,3 +207,7 @@ With the drawn comparator the noise bench's held copy found an operating point a
 ## Offset of the drawn comparator
 
 The drawn comparator trips at -765 uV on its band bench at tt and 1.8 V, and at +120 (ss), -2100 (ff), -585 (sf) and -1155 uV (fs), against -60 uV for its schematic at tt. In the whole converter path at tt the trip lies at -486 uV at 0 C and -717 uV at 70 C (model bench), against +203 and +245 uV with the schematic comparator, so the chain's codes rose by about six. The extracted wiring shows where the two sides differ: INN has 0.96 fF to clock_bar that the copy's node lacks, which kicks it by about 0.25 mV when the clock rises, and 0.7 fF more to the tail (about 0.1 mV), integ_p has 1.9 fF more to the tail than integ_n, and the decision nodes differ by 0.3 fF (latch_p and latch_n) and 0.6 fF (set_n and reset_n). By hand the first two could account for about half of the shift at tt, and the rest may come from the decision nodes' imbalance referred to the input. Neither was confirmed by a run. A constant offset and its linear drift over temperature are removed by the trim, its dependence on VDD is within the supply-step row (at most one code), and the monitor's comparator bench now repeats its coarse pass when the trip lies outside it (at fs it lay at -990 uV, outside the first pass's 0.83 mV).
+
+## Spacing rules met while drawing the converter
+
+Several first drafts of the DAC and comparator scripts failed DRC on spacing rules that the kit cells and generators do not guard on their own. The DAC's switch gate lines crossed the drivers' metal2 lines in the channel between the switch row and the cell row, so each driver slice now moves right until no rising line meets a gate line, and it moves in whole 0.46 um sites, because smaller steps left gaps between cells that broke the nsdm, psdm and hvtp spacing in KLayout. The series PMOS of the filtered sampling supply sat 0.375 um from the row cells' p-implant (0.38 um needed) and its capacitor 0.055 um from the buf_2's, so both were moved apart (psdm.1). In the comparator the integration nodes' via pads and the dummy ring's metal3 tie to VSS came within 1.34 um of a MIM (capm.11), so the pads moved up and the tie moved to metal4.
