@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 PYTHON ?= python3
 
-.PHONY: all netlists layout cosim deps test crossings chain budget sensor-candidates plots clean
+.PHONY: all netlists layout cosim deps test crossings chain average-reading budget sensor-candidates plots clean
 
 all: netlists cosim flow
 
@@ -64,6 +64,12 @@ crossings: deps all
 
 chain: deps all
 	signoff sim signoff/elbtherm.toml chain --corner tt
+
+# one reading of 16 conversions in averaging mode on the transistors at tt and 35 C, about 20 minutes
+average-reading: deps all layout
+	@mkdir -p build
+	signoff sim signoff/elbtherm.toml average --corner tt --out build/average > build/average.txt 2>&1; \
+		status=$$?; cat build/average.txt; exit $$status
 
 # error budget at every corner from the figure benches at the nominal sample and the mismatch run at tt
 budget: deps all layout

@@ -1,6 +1,7 @@
-elbtherm whole chain over 0 20 35 50 70 C, codes from tracking and after a reset inside B9
+elbtherm whole chain over 0 20 35 50 70 C, codes from tracking and after a reset inside B9, with the alert
 .include ../design/params.spice
 .include ../design/elbtherm.spice
+.include alert_ties.spice
 .include transient.spice
 
 * supplies, taps and bias
@@ -29,7 +30,10 @@ xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done valid elbtherm
+* trip level, hysteresis and mode
+xties vdd 0 trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average alert_ties
+
+xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 code_fine1 code_fine0 done valid alert elbtherm
 
 * output loads
 cload_code9 code9 0 10f
@@ -42,14 +46,17 @@ cload_code3 code3 0 10f
 cload_code2 code2 0 10f
 cload_code1 code1 0 10f
 cload_code0 code0 0 10f
+cload_code_fine1 code_fine1 0 10f
+cload_code_fine0 code_fine0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
+cload_alert alert 0 10f
 
 .csparam vdd_level={vdd}
 
 .control
 set num_threads=1
-save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 * Each run ends half a cycle into the bit cycles of the next conversion, where the array's
 * sample switches are open. The Verilator shim keeps the last reported outputs from one
 * transient to the next and reports only changes, while ngspice starts each transient with
@@ -64,7 +71,7 @@ let reset_stop = 35.5 * clock_period
 foreach temperature 0 20 35 50
   option temp=$temperature
   tran $&tran_step $&tracking_stop 0 $&tran_max
-    write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+    write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 end
 
 * 35 C on both ends of the supply range, read against the trim on the corner's own supply
@@ -72,13 +79,13 @@ alterparam vdd=1.62
 reset
 option temp=35
 tran $&tran_step $&tracking_stop 0 $&tran_max
-write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+write chain_35c_low.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 
 alterparam vdd=1.98
 reset
 option temp=35
 tran $&tran_step $&tracking_stop 0 $&tran_max
-write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+write chain_35c_high.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 
 * at 70 C, where the array settles slowest, two conversions after the reset inside B9
 * This run goes last, because it stops in a later conversion whose trial bits depend on the
@@ -88,5 +95,5 @@ alterparam vdd=$&corner_vdd
 reset
 option temp=70
 tran $&tran_step $&reset_stop 0 $&tran_max
-write chain_70c_reset.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+write chain_70c_reset.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 .endc

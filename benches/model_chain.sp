@@ -21,7 +21,10 @@ xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done valid elbtherm
+* trip level, hysteresis and mode
+xties vdd 0 trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average alert_ties
+
+xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 code_fine1 code_fine0 done valid alert elbtherm
 
 * output loads
 cload_code9 code9 0 10f
@@ -34,18 +37,21 @@ cload_code3 code3 0 10f
 cload_code2 code2 0 10f
 cload_code1 code1 0 10f
 cload_code0 code0 0 10f
+cload_code_fine1 code_fine1 0 10f
+cload_code_fine0 code_fine0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
+cload_alert alert 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 * Each run stops half a cycle into the next conversion's bit cycles, as in the chain bench,
 * because the logic model carries its last outputs into the next transient.
 let tracking_stop = 17.5 * clock_period
 foreach temperature 0 20 50 70
   option temp=$temperature
   tran $&tran_step $&tracking_stop 0 $&tran_max
-  write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
+  write chain_{$temperature}c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 end
 .endc

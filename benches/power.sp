@@ -1,6 +1,7 @@
 elbtherm analog power by block over one conversion in back-to-back operation
 .include ../design/params.spice
 .include ../design/elbtherm.spice
+.include alert_ties.spice
 
 * one supply for each block, and one for the bench's own drivers
 vdd vdd 0 {vdd}
@@ -23,7 +24,10 @@ xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 
-xdut vdd_buffer vdd_dac vdd_comparator vdd_logic 0 vsens vrefp vrefn ibias clk start rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done valid elbtherm_core
+* trip level, hysteresis and mode
+xties vdd 0 trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average alert_ties
+
+xdut vdd_buffer vdd_dac vdd_comparator vdd_logic 0 vsens vrefp vrefn ibias clk start rst_n trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 code_fine1 code_fine0 done valid alert elbtherm_core
 cload_code9 code9 0 10f
 cload_code8 code8 0 10f
 cload_code7 code7 0 10f
@@ -34,8 +38,11 @@ cload_code3 code3 0 10f
 cload_code2 code2 0 10f
 cload_code1 code1 0 10f
 cload_code0 code0 0 10f
+cload_code_fine1 code_fine1 0 10f
+cload_code_fine0 code_fine0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
+cload_alert alert 0 10f
 
 * Conversions repeat every 12 periods once the first has ended at 15, so the window from 16
 * to 28 periods holds one whole conversion in steady state.

@@ -6,27 +6,39 @@ module sar_reset_tb;
   localparam int RESET_CYCLES = 4;
   localparam int CONVERSIONS = 3;
   localparam int CYCLE_LIMIT = 100;
+  localparam int MEANS = 2;
+  localparam int MEAN_LIMIT = 450;
+  localparam int MEAN_RESET_CYCLES = 100;
 
   logic       clk;
   logic       rst_n;
   logic       start;
   real        vbuf;
+  logic [9:0] trip;
+  logic [3:0] hyst;
+  logic       average;
   logic [9:0] code;
+  logic [1:0] code_fine;
   logic       done;
   logic       valid;
+  logic       alert;
 
   int         unknowns;
-  int         conversions;
   realtime    last_check;
 
   elbtherm_converter dut (
-      .vbuf (vbuf),
-      .clk  (clk),
-      .rst_n(rst_n),
-      .start(start),
-      .code (code),
-      .done (done),
-      .valid(valid)
+      .vbuf     (vbuf),
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .start    (start),
+      .trip     (trip),
+      .hyst     (hyst),
+      .average  (average),
+      .code     (code),
+      .code_fine(code_fine),
+      .done     (done),
+      .valid    (valid),
+      .alert    (alert)
   );
 
   // every input is defined from time zero
@@ -35,6 +47,9 @@ module sar_reset_tb;
     rst_n = 1'b0;
     start = 1'b0;
     vbuf = 0.135;
+    trip = 10'd500;
+    hyst = 4'd4;
+    average = 1'b0;
   end
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -53,9 +68,16 @@ module sar_reset_tb;
     if ($isunknown(dut.sequencer.code)) names = {names, " code"};
     if ($isunknown(dut.sequencer.done)) names = {names, " done"};
     if ($isunknown(dut.sequencer.valid)) names = {names, " valid"};
+    if ($isunknown(dut.sequencer.code_fine)) names = {names, " code_fine"};
+    if ($isunknown(dut.sequencer.alert)) names = {names, " alert"};
+    if ($isunknown(dut.sequencer.count)) names = {names, " count"};
+    if ($isunknown(dut.sequencer.sum)) names = {names, " sum"};
+    if ($isunknown(dut.sequencer.averaging)) names = {names, " averaging"};
     if ($isunknown(code)) names = {names, " converter code"};
     if ($isunknown(done)) names = {names, " converter done"};
     if ($isunknown(valid)) names = {names, " converter valid"};
+    if ($isunknown(code_fine)) names = {names, " converter code_fine"};
+    if ($isunknown(alert)) names = {names, " converter alert"};
 
     if (names != "") begin
       unknowns++;
@@ -76,27 +98,43 @@ module sar_reset_tb;
   always @(posedge clk or negedge clk) #0.001 check("clk edge");
 
   always @(dut.sequencer.sample or dut.sequencer.sample_top or dut.sequencer.cmp_clk or dut.sequencer.dac
-           or dut.sequencer.code or dut.sequencer.done or dut.sequencer.valid or code or done or valid)
+           or dut.sequencer.code or dut.sequencer.done or dut.sequencer.valid or dut.sequencer.code_fine
+           or dut.sequencer.alert or dut.sequencer.count or dut.sequencer.sum or dut.sequencer.averaging or code
+           or done or valid or code_fine or alert)
     #0.001 check("output change");
 
-  // reset release and conversions
-  initial begin
+  task automatic wait_readings(input int readings, input int limit, input string what);
+    int seen;
     int cycles;
 
+    seen = 0;
+    cycles = 0;
+    while (seen < readings && cycles < limit) begin
+      @(negedge clk);
+      cycles++;
+      if (done === 1'b1) seen++;
+    end
+    if (seen < readings) $fatal(1, "%s: %0d of %0d readings done in %0d cycles", what, seen, readings, limit);
+  endtask
+
+  // reset release and conversions, then means with a reset inside one
+  // vbuf gives a code below TRIP, so ALERT rises on the second reading.
+  initial begin
     repeat (RESET_CYCLES) @(posedge clk);
     #(CLOCK_PERIOD / 4) rst_n = 1'b1;
     repeat (2) @(posedge clk);
     #(CLOCK_PERIOD / 4) start = 1'b1;
+    wait_readings(CONVERSIONS, CYCLE_LIMIT, "single conversions");
 
-    conversions = 0;
-    cycles = 0;
-    while (conversions < CONVERSIONS && cycles < CYCLE_LIMIT) begin
-      @(negedge clk);
-      cycles++;
-      if (done === 1'b1) conversions++;
-    end
-    if (conversions < CONVERSIONS)
-      $fatal(1, "%0d of %0d conversions done in %0d cycles", conversions, CONVERSIONS, CYCLE_LIMIT);
+    // the reading already begun stays a single conversion
+    average = 1'b1;
+    wait_readings(1 + MEANS, MEAN_LIMIT, "means");
+
+    repeat (MEAN_RESET_CYCLES) @(posedge clk);
+    #(CLOCK_PERIOD / 4) rst_n = 1'b0;
+    repeat (RESET_CYCLES) @(posedge clk);
+    #(CLOCK_PERIOD / 4) rst_n = 1'b1;
+    wait_readings(1, MEAN_LIMIT, "mean after a reset inside one");
 
     repeat (2) @(posedge clk);
     $display("reset_unknowns = %0d", unknowns);

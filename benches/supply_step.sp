@@ -1,6 +1,7 @@
 elbtherm whole chain with VDD stepped inside the bit cycles and with a 1 MHz ripple on VDD
 .include ../design/params.spice
 .include ../design/elbtherm.spice
+.include alert_ties.spice
 .include transient.spice
 
 * supply steps
@@ -42,7 +43,10 @@ xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xstart start_source 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done valid elbtherm
+* trip level, hysteresis and mode
+xties vdd 0 trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average alert_ties
+
+xdut vdd 0 vsens vrefp vrefn ibias clk start rst_n trip9 trip8 trip7 trip6 trip5 trip4 trip3 trip2 trip1 trip0 hyst3 hyst2 hyst1 hyst0 average code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 code_fine1 code_fine0 done valid alert elbtherm
 
 * output loads
 cload_code9 code9 0 10f
@@ -55,8 +59,11 @@ cload_code3 code3 0 10f
 cload_code2 code2 0 10f
 cload_code1 code1 0 10f
 cload_code0 code0 0 10f
+cload_code_fine1 code_fine1 0 10f
+cload_code_fine0 code_fine0 0 10f
 cload_done done 0 10f
 cload_valid valid 0 10f
+cload_alert alert 0 10f
 
 .csparam both_ways={(vdd > 1.79 && vdd < 1.81) ? 1 : 0}
 

@@ -14,11 +14,14 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TERMS = ("curvature", "quantization", "settling", "mismatch", "noise")
+AVERAGE_TERMS = (*TERMS, "trim_noise")
 ALLOWANCE_C = {"tt": 1.5}
 CORNER_ALLOWANCE_C = 3.0
 SETTLING_LSB = 0.25
 AVERAGED = 16
+FINE_LSB = 0.25
 TRIM_SPAN_C = 70.0
+TRIM_NOISE_AT_C = (20.0, 50.0)
 CODES = 1024
 PARAMS = Path(__file__).resolve().parent.parent / "design" / "params.spice"
 
@@ -82,27 +85,51 @@ def three_sigma(values):
     return 3.0 * statistics.stdev(values)
 
 
+def trim_noise_factor(temperature):
+    """Gain from the noise of the trim points at 0 and 70 C, alike and independent, to the reading at temperature."""
+    return math.hypot((TRIM_SPAN_C - temperature) / TRIM_SPAN_C, temperature / TRIM_SPAN_C)
+
+
+def trim_noise_gain():
+    return max(trim_noise_factor(temperature) for temperature in TRIM_NOISE_AT_C)
+
+
+def checked(terms):
+    if any(not math.isfinite(value) or value < 0 for value in terms.values()):
+        raise BudgetError(f"a term is negative or not finite: {terms}")
+    return {**terms, "total": sum(terms.values())}
+
+
 def corner_budget(sensor, noise, window, window_v, mismatch_c):
-    """Each term in C, from one corner's figures and the mismatch residue at tt."""
+    """Each term in C for single readings and for means of 16, from one corner's figures
+    and the mismatch residue at tt."""
     step = resolution_c(window["vbuf_0c"], window["vbuf_70c"], window_v)
-    terms = {
-        "curvature": abs(sensor["bare_trim_error_c"]) + abs(window["buffer_bow_35c_c"]),
+    curvature = abs(sensor["bare_trim_error_c"]) + abs(window["buffer_bow_35c_c"])
+    noise_rms = noise["reading_noise_c_est"]
+    mean_noise_rms = noise_rms / math.sqrt(AVERAGED)
+    factor = trim_noise_gain()
+    single = checked({
+        "curvature": curvature,
         "quantization": step,
         "settling": SETTLING_LSB * step,
         "mismatch": mismatch_c,
-        "noise": 3.0 * noise["reading_noise_c_est"],
-    }
-    if any(not math.isfinite(value) or value < 0 for value in terms.values()):
-        raise BudgetError(f"a term is negative or not finite: {terms}")
-    averaged_noise = terms["noise"] / math.sqrt(AVERAGED)
-    total = sum(terms.values())
+        "noise": 3.0 * noise_rms,
+    })
+    average = checked({
+        "curvature": curvature,
+        "quantization": FINE_LSB * step,
+        "settling": SETTLING_LSB * step,
+        "mismatch": mismatch_c,
+        "noise": 3.0 * mean_noise_rms,
+        "trim_noise": 3.0 * factor * mean_noise_rms,
+    })
     return {
-        **terms,
-        "total": total,
-        "total_averaged": total - terms["noise"] + averaged_noise,
+        "single": single,
+        "average": average,
         "noise_uv": noise["reading_noise_uv_est"],
-        "noise_rms_c": noise["reading_noise_c_est"],
-        "noise_averaged_rms_c": noise["reading_noise_c_est"] / math.sqrt(AVERAGED),
+        "noise_rms_c": noise_rms,
+        "noise_average_rms_c": mean_noise_rms,
+        "trim_noise_gain": factor,
         "resolution": step,
     }
 
@@ -128,24 +155,51 @@ def collect(folder, corners=CORNERS, window_v=None):
 
 
 def table(budgets, samples):
-    header = ["corner", *TERMS, "total", "allowance", "total, 16 averaged", "noise uV rms", "noise C rms"]
-    rows = [header, ["---"] * len(header)]
+    single = [["corner", *TERMS, "total", "allowance", "noise uV rms", "noise C rms"]]
+    average = [["corner", *(term.replace("_", " ") for term in AVERAGE_TERMS), "total", "allowance",
+                "trim point C rms"]]
     for corner, budget in budgets.items():
-        rows.append(
+        single.append(
             [corner]
-            + [f"{budget[term]:.2f}" for term in TERMS]
-            + [f"{budget['total']:.2f}", f"{allowance(corner):.1f}", f"{budget['total_averaged']:.2f}"]
+            + [f"{budget['single'][term]:.2f}" for term in TERMS]
+            + [f"{budget['single']['total']:.2f}", f"{allowance(corner):.1f}"]
             + [f"{budget['noise_uv']:.1f}", f"{budget['noise_rms_c']:.3f}"]
         )
-    lines = ["| " + " | ".join(row) + " |" for row in rows]
+        average.append(
+            [corner]
+            + [f"{budget['average'][term]:.2f}" for term in AVERAGE_TERMS]
+            + [f"{budget['average']['total']:.2f}", f"{allowance(corner):.1f}"]
+            + [f"{budget['noise_average_rms_c']:.3f}"]
+        )
+    lines = ["Single readings", ""]
+    lines += markdown(single)
     lines += [
         "",
         "Terms in C. Curvature is the bare core's worst trimmed error plus the buffer's bow at 35 C,",
-        "quantization one code and settling a quarter code at each corner's resolution, mismatch the",
-        f"3 sigma of the trimmed error at 35 C over {samples} samples at tt, and noise 3 sigma of one reading.",
+        "quantization one code for the reading and both trim points, and settling a quarter code,",
+        "both at each corner's resolution. Mismatch is the 3 sigma of the trimmed error at 35 C over",
+        f"{samples} samples at tt, and noise 3 sigma of one reading. The trim points count as noiseless.",
+        "",
+        f"Means of {AVERAGED} conversions for the reading and both trim points",
+        "",
+    ]
+    lines += markdown(average)
+    lines += [
+        "",
+        "Terms in C. Curvature, settling and mismatch are as for single readings. Quantization is a",
+        "quarter code, the step of CODE_FINE, for the reading and both trim points. Noise is 3 sigma of",
+        f"the mean, whose rms is that of one reading over {math.isqrt(AVERAGED)}. Each trim point is a mean",
+        f"with noise of its own, and the two reach the reading at {TRIM_NOISE_AT_C[0]:g} and {TRIM_NOISE_AT_C[1]:g} C with a gain of",
+        f"{trim_noise_gain():.3f}, so trim noise is 3 sigma of a mean times that gain.",
+        "",
         "The noise figures are estimates from .noise, not from a transient.",
     ]
     return "\n".join(lines)
+
+
+def markdown(rows):
+    rows = [rows[0], ["---"] * len(rows[0]), *rows[1:]]
+    return ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def main(argv):

@@ -1,5 +1,6 @@
-"""Command of the model bench, and the model's long records (`records LOG FOLDER`)."""
+"""Command of the model bench, and the model's long records (`records BENCH_LOG NOISE_LOG FOLDER`)."""
 
+import concurrent.futures
 import datetime
 import math
 import os
@@ -18,11 +19,14 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "design" / "elbtherm.spice"
 WINDOW_TAPS = ROOT / "design" / "params.spice"
 TRANSIENT = ROOT / "benches" / "transient.spice"
+ALERT_TIES = ROOT / "benches" / "alert_ties.spice"
 LEVELS_DECK = ROOT / "benches" / "model_levels.sp"
 TRIAL_DECK = ROOT / "benches" / "model_trial.sp"
 CHAIN_DECK = ROOT / "benches" / "model_chain.sp"
 MODEL_SOURCES = [ROOT / "model" / "elbtherm.sv", ROOT / "model" / "elbtherm_model_tb.sv", ROOT / "rtl" / "sar_ctrl.sv"]
 MODEL_TOP = "elbtherm_model_tb"
+RECORDS_SOURCES = [ROOT / "model" / "elbtherm.sv", ROOT / "model" / "elbtherm_records_tb.sv", ROOT / "rtl" / "sar_ctrl.sv"]
+RECORDS_TOP = "elbtherm_records_tb"
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 CODES = 1024
@@ -37,11 +41,25 @@ READ_TEMPS = (20.0, 50.0)
 NUDGE_SPAN = 4e-3
 BISECTIONS = 9
 
+# free-running readings of the records testbench, 12 clock periods a conversion
+CONVERSION_US = 12 * 8.3333333
+MEAN_CONVERSIONS = 16
+
+# alert records, with one fixed seed for each run
+ALERT_TRIP_C = 45.0
+ALERT_HYST = 4
+RAMP_STEP_C = 0.01
+HOLD_READINGS = {"single": 100000, "average": 20000}
+SEEDS = {"ramp_single": 11, "ramp_average": 12, "hold_single": 13, "hold_average": 14,
+         "noise_sweep_single": 15, "noise_sweep_average": 16}
+NOISE_FIGURE = "reading_noise_uv_est"
+
 # the model's parameters, with the figure that carries each and its scale from volts and C
 PARAMETERS = {
     "CORE_LEVEL": ("core_level_mv", 1e3),
     "CORE_SLOPE": ("core_slope_uv_per_c", 1e6),
     "CORE_CURVATURE": ("core_curvature_nv_per_c2", 1e9),
+    "CORE_CUBIC": ("core_cubic_pv_per_c3", 1e12),
     "BUFFER_OFFSET": ("buffer_offset_mv", 1e3),
     "BUFFER_GAIN": ("buffer_gain_v_per_v", 1.0),
     "BUFFER_CURVATURE": ("buffer_curvature_per_v", 1.0),
@@ -82,16 +100,24 @@ class ModelOutputError(ModelBenchError):
 # fits
 
 
+def _polynomial(x, y, degree):
+    """Least-squares c0 + c1 x + ... up to x^degree, lowest order first, and the residuals."""
+    coefficients = np.polyfit(x, y, degree)
+    return tuple(coefficients[::-1]), y - np.polyval(coefficients, x)
+
+
 def _quadratic(x, y):
-    """Least-squares c0 + c1 x + c2 x^2, and the residuals."""
-    c2, c1, c0 = np.polyfit(x, y, 2)
-    return (c0, c1, c2), y - (c0 + c1 * x + c2 * x * x)
+    return _polynomial(x, y, 2)
 
 
 def fit_core(points):
-    """CORE_LEVEL, CORE_SLOPE and CORE_CURVATURE from (temperature, vctat) points, with residuals."""
-    if len(points) < 4:
-        raise FitError(f"{len(points)} levels of the core, at least 4 needed for a quadratic with a residual")
+    """CORE_LEVEL, CORE_SLOPE, CORE_CURVATURE and CORE_CUBIC from (temperature, vctat) points, with residuals.
+
+    The weak-inversion core bends with a third-order term of a few pV/C^3, which a quadratic leaves as
+    residuals of about 30 uV (a quarter code) at 0, 20, 50 and 70 C.
+    """
+    if len(points) < 5:
+        raise FitError(f"{len(points)} levels of the core, at least 5 needed for a cubic with a residual")
     temps = np.array([temp for temp, _ in points], dtype=float)
     levels = np.array([level for _, level in points], dtype=float)
     order = np.argsort(temps)
@@ -102,8 +128,7 @@ def fit_core(points):
         raise FitError(f"core levels span {temps[0]:g} to {temps[-1]:g} C, not the trim range 0 to 70 C")
     if np.any(np.diff(levels) >= 0):
         raise FitError("vctat does not fall at every temperature step, so the points are swapped or wrong")
-    coefficients, residuals = _quadratic(temps - CENTRE_C, levels)
-    return coefficients, residuals
+    return _polynomial(temps - CENTRE_C, levels, 3)
 
 
 def fit_buffer(pairs, core_level):
@@ -124,7 +149,8 @@ def fit_buffer(pairs, core_level):
 def front_levels(parameters, temps):
     """vbuf of the model's front end at each temperature, as model/elbtherm.sv computes it."""
     excursion = np.asarray(temps, dtype=float) - CENTRE_C
-    vctat = parameters["CORE_LEVEL"] + parameters["CORE_SLOPE"] * excursion + parameters["CORE_CURVATURE"] * excursion**2
+    vctat = (parameters["CORE_LEVEL"] + parameters["CORE_SLOPE"] * excursion + parameters["CORE_CURVATURE"] * excursion**2
+             + parameters.get("CORE_CUBIC", 0.0) * excursion**3)
     swing = vctat - parameters["CORE_LEVEL"]
     return parameters["CORE_LEVEL"] + parameters["BUFFER_OFFSET"] + parameters["BUFFER_GAIN"] * swing + parameters["BUFFER_CURVATURE"] * swing**2
 
@@ -236,21 +262,25 @@ def parse_model_output(text, inputs, kind="temperature"):
     return codes
 
 
-def compile_model(folder, parameters):
-    """The model testbench compiled with the given parameters into folder/model.vvp."""
-    for path in MODEL_SOURCES:
+def compile_model(folder, parameters, top=MODEL_TOP, sources=MODEL_SOURCES):
+    """A model testbench compiled with the given parameters into folder/model.vvp."""
+    for path in sources:
         if not path.is_file():
             raise ModelBenchError(f"{path}: missing")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "model.vvp"
-    command = ["iverilog", "-g2012", "-s", MODEL_TOP, "-o", str(binary)]
-    command += [f"-P{MODEL_TOP}.{name}={value:.12e}" for name, value in parameters.items()]
-    command += [str(path) for path in MODEL_SOURCES]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)]
+    command += [f"-P{top}.{name}={_parameter_value(value)}" for name, value in parameters.items()]
+    command += [str(path) for path in sources]
     done = _run(command, folder / "compile.log", folder)
     if done != 0 or not binary.is_file():
         raise ModelBenchError(f"iverilog failed with {done}; see {folder / 'compile.log'}")
     return binary
+
+
+def _parameter_value(value):
+    return str(value) if isinstance(value, (int, np.integer)) else f"{value:.12e}"
 
 
 def run_model(folder, parameters, inputs, kind="temperature"):
@@ -265,6 +295,67 @@ def run_model(folder, parameters, inputs, kind="temperature"):
         raise ModelBenchError(f"vvp failed with {done}; see {log}")
     try:
         return parse_model_output(log.read_text(), [float(f"{value:.9g}") for value in inputs], kind)
+    except ModelOutputError as error:
+        raise ModelOutputError(f"{log}: {error}") from None
+
+
+READING_LINE = re.compile(rf"^reading ({NUMBER}) temperature ({NUMBER}) code (\d+) fine (\d+) alert ([01])$")
+READINGS_LINE = re.compile(r"^model readings (\d+) trip (\d+) hyst (\d+) average ([01])$")
+
+
+def parse_readings(text, inputs, trip, hyst, average):
+    """Time (us), code, fine code and ALERT of each reading that the records testbench printed."""
+    rows, summary = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or FINISH_LINE.match(line):
+            continue
+        if summary is not None:
+            raise ModelOutputError(f"line {number} follows the 'model readings' line: {line!r}")
+        found = READING_LINE.match(line)
+        if found:
+            time, value, code, fine, alert = float(found[1]), float(found[2]), int(found[3]), int(found[4]), int(found[5])
+            if len(rows) >= len(inputs) or not math.isclose(value, inputs[len(rows)], rel_tol=1e-6, abs_tol=1e-9):
+                raise ModelOutputError(f"line {number} answers an input that was not given next: {line!r}")
+            if code >= CODES or fine > 3 or (fine and not average):
+                raise ModelOutputError(f"line {number} has a code outside the converter's range: {line!r}")
+            rows.append((time, code, fine, alert))
+            continue
+        found = READINGS_LINE.match(line)
+        if not found:
+            raise ModelOutputError(f"line {number} of the model's output is not understood: {line!r}")
+        summary = tuple(int(group) for group in found.groups())
+    if summary is None:
+        raise ModelOutputError("the model printed no 'model readings' line, so it stopped early")
+    if summary[0] != len(rows) or summary[0] != len(inputs):
+        raise ModelOutputError(f"the model reports {summary[0]} readings and printed {len(rows)} for {len(inputs)} inputs")
+    if summary[1:] != (trip, hyst, int(average)):
+        raise ModelOutputError(f"the model ran with trip, hyst and average {summary[1:]}, not {(trip, hyst, int(average))}")
+    times = np.array([row[0] for row in rows])
+    spacing = CONVERSION_US * (MEAN_CONVERSIONS if average else 1)
+    if len(times) > 1 and np.max(np.abs(np.diff(times) - spacing)) > 0.01:
+        raise ModelOutputError(f"readings are not {spacing:.4g} us apart, so DONE came at the wrong conversion")
+    return {
+        "time_us": times,
+        "code": np.array([row[1] for row in rows]),
+        "fine": np.array([row[2] for row in rows]),
+        "alert": np.array([row[3] for row in rows]),
+    }
+
+
+def run_readings(folder, parameters, temps, trip=0, hyst=0, average=False):
+    """Back-to-back readings of the model with START held high, one at each temperature in order."""
+    folder = Path(folder).resolve()
+    binary = compile_model(folder, parameters, RECORDS_TOP, RECORDS_SOURCES)
+    stimulus = folder / "temperatures.txt"
+    stimulus.write_text("".join(f"{value:.9g}\n" for value in temps))
+    log = folder / "readings.log"
+    command = ["vvp", "-n", str(binary), f"+temperatures={stimulus}", f"+trip={trip}", f"+hyst={hyst}"]
+    done = _run(command + (["+average"] if average else []), log, folder, stderr=True)
+    if done != 0:
+        raise ModelBenchError(f"vvp failed with {done}; see {log}")
+    try:
+        return parse_readings(log.read_text(), [float(f"{value:.9g}") for value in temps], trip, hyst, average)
     except ModelOutputError as error:
         raise ModelOutputError(f"{log}: {error}") from None
 
@@ -302,7 +393,7 @@ class Corner:
             self.vdd = float(environment["SIGNOFF_VDD"])
         except KeyError as error:
             raise ModelBenchError(f"${error.args[0]} is not set; run the bench through signoff") from None
-        for path in (self.header, self.netlist, TOP_LEVEL, WINDOW_TAPS, TRANSIENT, LEVELS_DECK, TRIAL_DECK, CHAIN_DECK):
+        for path in (self.header, self.netlist, TOP_LEVEL, WINDOW_TAPS, TRANSIENT, ALERT_TIES, LEVELS_DECK, TRIAL_DECK, CHAIN_DECK):
             if not path.is_file():
                 raise ModelBenchError(f"{path}: missing")
         self.pdk = Path(environment.get("PDK_ROOT", "/opt/pdk"))
@@ -322,7 +413,7 @@ class Corner:
     def _kit_cells(self):
         """A file with the kit's standard cells that the decks use and the cells' netlist lacks."""
         used = set()
-        for path in (TOP_LEVEL, LEVELS_DECK, TRIAL_DECK, CHAIN_DECK):
+        for path in (TOP_LEVEL, ALERT_TIES, LEVELS_DECK, TRIAL_DECK, CHAIN_DECK):
             used |= set(re.findall(r"^x\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*$", path.read_text(), re.MULTILINE | re.IGNORECASE))
         defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.MULTILINE | re.IGNORECASE)}
         wanted = sorted(name for name in used if name.lower() not in defined)
@@ -351,7 +442,7 @@ class Corner:
             # ngspice does not expand $ROOT in the logic model's path, so the top level is copied with it filled in
             resolved = folder / TOP_LEVEL.name
             resolved.write_text(TOP_LEVEL.read_text().replace("$ROOT", str(ROOT)))
-            includes.append(resolved)
+            includes += [resolved, ALERT_TIES]
         if transient:
             includes.append(TRANSIENT)
         lines = [f"{title} ({os.environ.get('SIGNOFF_CORNER', 'corner')})"]
@@ -440,7 +531,7 @@ def chain_codes(folder, process):
     check_log(folder)
     codes = {}
     for temp in CHAIN_TEMPS:
-        codes[temp] = run_code(folder / f"chain_{temp:g}c.raw")
+        codes[temp], _ = run_code(folder / f"chain_{temp:g}c.raw")
     return codes
 
 
@@ -461,9 +552,9 @@ def bench(environment):
         levels = parse_levels(corner.simulate(corner.deck(LEVELS_DECK, blocks, "levels"), blocks / "levels.log"))
 
         # front end
-        (level, slope, curvature), core_residuals = fit_core([(temp, vctat) for temp, vctat, _ in levels])
+        (level, slope, curvature, cubic), core_residuals = fit_core([(temp, vctat) for temp, vctat, _ in levels])
         (offset, gain, bow), buffer_residuals = fit_buffer([(vctat, vbuf) for _, vctat, vbuf in levels], level)
-        parameters = {"CORE_LEVEL": level, "CORE_SLOPE": slope, "CORE_CURVATURE": curvature,
+        parameters = {"CORE_LEVEL": level, "CORE_SLOPE": slope, "CORE_CURVATURE": curvature, "CORE_CUBIC": cubic,
                       "BUFFER_OFFSET": offset, "BUFFER_GAIN": gain, "BUFFER_CURVATURE": bow}
         temps = [temp for temp, _, _ in levels]
         front_error = front_levels(parameters, temps) - np.array([vbuf for _, _, vbuf in levels])
@@ -555,33 +646,128 @@ def linearity(edges):
     return dnl, inl
 
 
-def records(log, folder, steps_per_code=64):
+def read_noise(log):
+    """The noise bench's input-referred noise of one reading at its corner, in volts."""
+    text = checked_log(log, 0)
+    values = []
+    for line in text.splitlines():
+        if re.match(rf"\s*{NOISE_FIGURE}\b", line):
+            found = FIGURE_LINE.match(line)
+            if not found or found[1] != NOISE_FIGURE:
+                raise ModelBenchError(f"{log}: {NOISE_FIGURE} is garbled: {line.strip()[:80]!r}")
+            values.append(float(found[2]))
+    if not values:
+        raise ModelBenchError(f"{log}: no {NOISE_FIGURE}, so the noise bench did not finish")
+    if len(set(values)) > 1:
+        raise ModelBenchError(f"{log}: {NOISE_FIGURE} printed {len(values)} times with different values")
+    if not 0 < values[0] < 1000:
+        raise ModelBenchError(f"{log}: {NOISE_FIGURE} = {values[0]:g} is not the noise of one reading")
+    return 1e-6 * values[0]
+
+
+def temperature_at(parameters, position):
+    """Temperature at which the noiseless model's vbuf sits at a position on the code scale.
+
+    Position k is the transition into code k from below, so k + 0.5 is the middle of code k.
+    """
+    window = parameters["VREFP"] - parameters["VREFN"]
+    target = parameters["VREFN"] + parameters["COMPARATOR_OFFSET"] + window * position / CODES
+    low, high = TRIM_TEMPS
+    cold, hot = front_levels(parameters, [low, high])
+    if not hot < target < cold:
+        raise ModelBenchError(f"code position {position:g} lies outside {low:g} to {high:g} C")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if front_levels(parameters, [middle])[0] > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def alert_edges(temps, alerts):
+    """Temperatures of the readings at which ALERT rose and at which it fell, from its reset level."""
+    rises, falls = [], []
+    previous = 0
+    for temp, alert in zip(temps, alerts):
+        if alert != previous:
+            (rises if alert else falls).append(temp)
+        previous = alert
+    return rises, falls
+
+
+def trimmed(temps, values):
+    """Errors after the two-point trim at the readings at 0 and 70 C, with the worst and the rms."""
+    by_temp = dict(zip(temps, values))
+    reading = two_point_trim(*[(temp, by_temp[temp]) for temp in TRIM_TEMPS])
+    errors = np.array([reading(value) - temp for temp, value in zip(temps, values)])
+    worst = int(np.argmax(np.abs(errors)))
+    return errors, float(errors[worst]), temps[worst], float(np.sqrt(np.mean(errors**2)))
+
+
+def records(log, noise_log, folder, steps_per_code=64):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     printed = read_figures(log)
     parameters = parameters_from(printed)
-    figures = {}
+    noise_rms = read_noise(noise_log)
+    figures, noisy = {}, {}
 
-    # fine temperature sweep, trimmed at the model's own 0 and 70 C codes
-    temps = [round(0.1 * index, 1) for index in range(701)]
-    codes = run_model(folder / "sweep", parameters, temps)
-    by_temp = dict(zip(temps, codes))
-    reading = two_point_trim(*[(temp, by_temp[temp]) for temp in TRIM_TEMPS])
-    errors = np.array([reading(code) - temp for temp, code in zip(temps, codes)])
-    with open(folder / "sweep.csv", "w") as out:
-        out.write("temperature_c,code,reading_c,error_c\n")
-        for temp, code, error in zip(temps, codes, errors):
-            out.write(f"{temp:.1f},{code},{temp + error:.6f},{error:.6f}\n")
-    worst = int(np.argmax(np.abs(errors)))
-    figures["sweep_trim_error_c"] = float(errors[worst])
-    figures["sweep_trim_error_at_c"] = temps[worst]
-    figures["sweep_trim_error_rms_c"] = float(np.sqrt(np.mean(errors**2)))
+    def noise(name):
+        return parameters | {"NOISE_RMS": noise_rms, "NOISE_SEED": SEEDS[name]}
 
-    # transitions of the converter, from a vbuf sweep a little wider than the window
+    # trip and release levels from the noiseless model
+    trip = run_model(folder / "trip", parameters, [ALERT_TRIP_C])[0]
+    release = trip + ALERT_HYST
+    trip_temp = temperature_at(parameters, trip + 1)
+    release_temp = temperature_at(parameters, release + 1)
+    nudge = 2e-3
+    around = run_model(folder / "levels", parameters, [trip_temp - nudge, trip_temp + nudge, release_temp - nudge, release_temp + nudge])
+    if around != [trip + 1, trip, release + 1, release]:
+        raise ModelBenchError(f"the noiseless model gives codes {around} around the trip and release temperatures")
+
+    # every model run, longest first and two at a time
+    sweep_temps = [round(0.1 * index, 1) for index in range(701)]
+    up = [round(RAMP_STEP_C * index, 2) for index in range(round(TRIM_TEMPS[1] / RAMP_STEP_C) + 1)]
+    ramp = up + up[-2::-1]
+    holds = {"single": trip_temp, "average": temperature_at(parameters, trip + 1.5)}
     window = parameters["VREFP"] - parameters["VREFN"]
     step = window / CODES / steps_per_code
-    levels = parameters["VREFN"] - 8 * window / CODES + step * (np.arange((CODES + 16) * steps_per_code) + 0.25)
-    codes = run_model(folder / "transitions", parameters, list(levels), kind="vbuf")
+    first = parameters["VREFN"] + parameters["COMPARATOR_OFFSET"] - 8 * window / CODES
+    levels = first + step * (np.arange((CODES + 16) * steps_per_code) + 0.25)
+    hold = {mode: [holds[mode]] * count for mode, count in HOLD_READINGS.items()}
+    runs = {
+        "ramp_average": (run_readings, noise("ramp_average"), ramp, trip, ALERT_HYST, True),
+        "hold_average": (run_readings, noise("hold_average"), hold["average"], trip, ALERT_HYST, True),
+        "transitions": (run_model, parameters, list(levels), "vbuf"),
+        "ramp_single": (run_readings, noise("ramp_single"), ramp, trip, ALERT_HYST, False),
+        "hold_single": (run_readings, noise("hold_single"), hold["single"], trip, ALERT_HYST, False),
+        "sweep": (run_model, parameters, sweep_temps),
+        "noise_sweep_single": (run_readings, noise("noise_sweep_single"), sweep_temps, 0, 0, False),
+        "noise_sweep_average": (run_readings, noise("noise_sweep_average"), sweep_temps, 0, 0, True),
+    }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        pending = {name: pool.submit(function, folder / name, *arguments) for name, (function, *arguments) in runs.items()}
+        try:
+            results = {name: future.result() for name, future in pending.items()}
+        except BaseException:
+            for future in pending.values():
+                future.cancel()
+            raise
+
+    # fine temperature sweep, trimmed at the model's own 0 and 70 C codes
+    codes = results["sweep"]
+    errors, worst, worst_at, rms = trimmed(sweep_temps, codes)
+    with open(folder / "sweep.csv", "w") as out:
+        out.write("temperature_c,code,reading_c,error_c\n")
+        for temp, code, error in zip(sweep_temps, codes, errors):
+            out.write(f"{temp:.1f},{code},{temp + error:.6f},{error:.6f}\n")
+    figures["sweep_trim_error_c"] = worst
+    figures["sweep_trim_error_at_c"] = worst_at
+    figures["sweep_trim_error_rms_c"] = rms
+
+    # transitions of the converter, from a vbuf sweep a little wider than the window and its offset
+    codes = results["transitions"]
     if np.any(np.diff(codes) < 0):
         figures["sweep_falling_steps"] = int(np.sum(np.diff(codes) < 0))
     edges = transitions([float(f"{level:.9g}") for level in levels], codes)
@@ -598,18 +784,78 @@ def records(log, folder, steps_per_code=64):
     figures["inl_min_lsb"] = float(inl.min())
     figures["missing_codes"] = int(np.sum(dnl <= -1 + 0.5 / steps_per_code))
 
+    # alert levels
+    noisy["noise_rms_uv"] = 1e6 * noise_rms
+    noisy["noise_rms_lsb"] = noise_rms * CODES / window
+    noisy["alert_trip_code"] = trip
+    noisy["alert_hyst_codes"] = ALERT_HYST
+    noisy["alert_trip_temperature_c"] = trip_temp
+    noisy["alert_release_temperature_c"] = release_temp
+
+    # ramp through the trip and back
+    noisy["ramp_step_c"] = RAMP_STEP_C
+    noisy["ramp_readings"] = len(ramp)
+    noisy["ramp_band_readings"] = sum(release_temp < temp < trip_temp for temp in up)
+    with open(folder / "alert_ramp.csv", "w") as out:
+        out.write("mode,time_ms,temperature_c,code,fine,alert,trip,release\n")
+        for mode in ("single", "average"):
+            found = results[f"ramp_{mode}"]
+            rises, falls = alert_edges(ramp, found["alert"])
+            noisy[f"ramp_{mode}_alert_rise_c"] = rises[0] if rises else "none"
+            noisy[f"ramp_{mode}_alert_fall_c"] = falls[0] if falls else "none"
+            noisy[f"ramp_{mode}_alert_changes"] = len(rises) + len(falls)
+            for temp, time, code, fine, alert in zip(ramp, found["time_us"], found["code"], found["fine"], found["alert"]):
+                out.write(f"{mode},{time / 1e3:.4f},{temp:.2f},{code},{fine},{alert},{trip},{release}\n")
+
+    # long hold at the trip
+    for mode in ("single", "average"):
+        found = results[f"hold_{mode}"]
+        rises, falls = alert_edges(range(len(found["alert"])), found["alert"])
+        noisy[f"hold_{mode}_temperature_c"] = holds[mode]
+        noisy[f"hold_{mode}_readings"] = len(found["code"])
+        noisy[f"hold_{mode}_mean_code"] = float(np.mean(found["code"] + found["fine"] / 4))
+        noisy[f"hold_{mode}_hot_fraction"] = float(np.mean(found["code"] <= trip))
+        noisy[f"hold_{mode}_alert_changes"] = len(rises) + len(falls)
+
+    # trimmed error with noise, each mode trimmed at its own readings at 0 and 70 C
+    columns = {"temperature_c": [f"{temp:.1f}" for temp in sweep_temps]}
+    for mode in ("single", "average"):
+        found = results[f"noise_sweep_{mode}"]
+        values = found["code"] + found["fine"] / 4
+        errors, worst, worst_at, rms = trimmed(sweep_temps, list(values))
+        noisy[f"noise_sweep_{mode}_trim_error_c"] = worst
+        noisy[f"noise_sweep_{mode}_trim_error_at_c"] = worst_at
+        noisy[f"noise_sweep_{mode}_trim_error_rms_c"] = rms
+        columns[f"{mode}_code"] = [f"{value:.2f}" for value in values]
+        columns[f"{mode}_error_c"] = [f"{error:.6f}" for error in errors]
+    with open(folder / "noise_sweep.csv", "w") as out:
+        out.write(",".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            out.write(",".join(row) + "\n")
+
     lines = [
         "# elbtherm model records",
-        f"# made {datetime.datetime.now().isoformat(timespec='seconds')} by python3 -m elbtherm.model records {log} {folder}",
+        f"# made {datetime.datetime.now().isoformat(timespec='seconds')} by python3 -m elbtherm.model records {log} {noise_log} {folder}",
         f"# commit {_commit()}",
         "",
         f"# model bench on the transistors at tt, as printed in {log}",
     ]
     lines += [f"{name} = {value:.9g}" for name, value in printed.items()]
-    lines += ["", "# model alone: 0 to 70 C in 0.1 C steps, and a vbuf sweep over the window"]
+    lines += ["", "# model alone, noiseless: 0 to 70 C in 0.1 C steps, and a vbuf sweep over the window"]
     lines += [_figure_line(name, value) for name, value in figures.items()]
+    lines += [
+        "",
+        f"# model alone with noise: {1e6 * noise_rms:.6g} uV rms input-referred on every conversion, the",
+        f"# {NOISE_FIGURE} of the noise bench at tt in {noise_log}.",
+        f"# Seeds: {', '.join(f'{name} {seed}' for name, seed in SEEDS.items())}.",
+        f"# TRIP is the noiseless code at {ALERT_TRIP_C:g} C. The ramp runs 0 to 70 C and back, one step a reading (16",
+        "# conversions when averaging). The single hold sits on the noiseless transition from TRIP + 1 to TRIP,",
+        "# the averaged hold half a code colder, where the mean of the noisy codes is TRIP + 1.",
+        "# The noisy sweeps run 0 to 70 C in 0.1 C steps, trimmed at their own readings at 0 and 70 C.",
+    ]
+    lines += [_figure_line(name, value) for name, value in noisy.items()]
     (folder / "records.txt").write_text("\n".join(lines) + "\n")
-    return figures
+    return figures | noisy
 
 
 def _commit():
@@ -629,9 +875,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if argv[:1] == ["records"]:
-            if len(argv) != 3:
-                raise ModelBenchError("usage: python3 -m elbtherm.model records BENCH_LOG FOLDER")
-            found = records(argv[1], argv[2])
+            if len(argv) != 4:
+                raise ModelBenchError("usage: python3 -m elbtherm.model records BENCH_LOG NOISE_LOG FOLDER")
+            found = records(argv[1], argv[2], argv[3])
         else:
             found = bench(os.environ)
     except (ModelBenchError, ChainError, RawFileError, TrimError, OSError) as error:

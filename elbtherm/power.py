@@ -15,7 +15,10 @@ SCOPE = "power_tb/dut"
 
 # the codes of 0, 20, 35, 50 and 70 C at tt, one conversion each
 CODES = (590, 542, 506, 470, 421)
+TRIP = 500
+HYSTERESIS = 4
 SETTLE = 2
+MEAN = 16
 PERIOD_NS = 8333.333
 DECISION_NS = 200
 
@@ -23,15 +26,22 @@ TESTBENCH = """`timescale 1ns/1ps
 module power_tb;
   localparam real PERIOD = {period};
   localparam int COUNT = {count};
+  localparam int MEAN = {mean};
   localparam int SETTLE = {settle};
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic start = 1'b1;
   logic cmp = 1'b0;
-  wire sample, sample_top, cmp_clk, done, valid;
+  logic [9:0] trip = 10'd{trip};
+  logic [3:0] hyst = 4'd{hysteresis};
+  logic average = 1'b{average};
+  wire sample, sample_top, cmp_clk, done, valid, alert;
   wire [9:0] dac, code;
+  wire [1:0] code_fine;
   int codes [COUNT] = '{{{codes}}};
+  int conversion = 0;
+  int sum = 0;
   int finished = 0;
   int errors = 0;
 
@@ -40,27 +50,36 @@ module power_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // comparator: keeps the trial bit while the input code is at or above the DAC
-  always @(posedge cmp_clk) cmp <= #{decision} codes[finished % COUNT] >= dac;
+  always @(posedge cmp_clk) cmp <= #{decision} codes[conversion % COUNT] >= dac;
+
+  // sample rises as each conversion ends, and once in reset
+  always @(posedge sample)
+    if (rst_n) begin
+      sum += codes[conversion % COUNT];
+      conversion++;
+    end
 
   always @(posedge clk)
     if (done) begin
-      if (code !== codes[finished % COUNT]) begin
-        $display("conversion %0d gave %0d, not %0d", finished, code, codes[finished % COUNT]);
+      if (code !== sum / MEAN || code_fine !== 4 * sum / MEAN % 4) begin
+        $display("reading %0d gave %0d and %0d quarters, not %0d and %0d",
+                 finished, code, code_fine, sum / MEAN, 4 * sum / MEAN % 4);
         errors++;
       end
+      sum = 0;
       finished++;
     end
 
   // The window opens a quarter cycle after a conversion has begun, where nothing
-  // switches, and holds whole conversions.
+  // switches, and holds whole readings, in which every code comes equally often.
   initial begin
     #(2.25 * PERIOD) rst_n = 1'b1;
     wait (finished == SETTLE);
     #(PERIOD / 4);
     $dumpfile("activity.vcd");
     $dumpvars(2, dut);
-    #(COUNT * 12 * PERIOD);
-    $display("conversions = %0d", finished - SETTLE);
+    #(COUNT * MEAN * 12 * PERIOD);
+    $display("readings = %0d", finished - SETTLE);
     $display("errors = %0d", errors);
     $finish;
   end
@@ -110,15 +129,15 @@ def parse_annotation(text):
 
 
 def parse_simulation(text):
-    conversions = re.findall(r"^conversions = (\d+)\s*$", text, re.MULTILINE)
+    readings = re.findall(r"^readings = (\d+)\s*$", text, re.MULTILINE)
     errors = re.findall(r"^errors = (\d+)\s*$", text, re.MULTILINE)
-    if len(conversions) != 1 or len(errors) != 1:
+    if len(readings) != 1 or len(errors) != 1:
         raise PowerFigureError("the logic simulation did not finish")
     if int(errors[0]) != 0:
-        raise PowerFigureError(f"the routed netlist converted wrongly {errors[0]} times")
-    if int(conversions[0]) != len(CODES):
-        raise PowerFigureError(f"{conversions[0]} conversions in the window, {len(CODES)} expected")
-    return int(conversions[0])
+        raise PowerFigureError(f"the routed netlist read wrongly {errors[0]} times")
+    if int(readings[0]) != len(CODES):
+        raise PowerFigureError(f"{readings[0]} readings in the window, {len(CODES)} expected")
+    return int(readings[0])
 
 
 def kit_path(*parts):
@@ -143,11 +162,13 @@ def run(command, folder, log):
     return output
 
 
-def simulate(folder):
-    """Gate-level activity of the routed netlist over whole back-to-back conversions."""
+def simulate(folder, mean=1):
+    """Gate-level activity of the routed netlist over whole back-to-back readings of mean conversions."""
     models = [kit_path("verilog", "primitives.v"), kit_path("verilog", "sky130_fd_sc_hd.v")]
+    folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "power_tb.sv"
-    bench.write_text(TESTBENCH.format(period=PERIOD_NS, count=len(CODES), settle=SETTLE,
+    bench.write_text(TESTBENCH.format(period=PERIOD_NS, count=len(CODES), mean=mean, settle=SETTLE,
+                                      trip=TRIP, hysteresis=HYSTERESIS, average=int(mean > 1),
                                       codes=", ".join(str(code) for code in CODES),
                                       decision=DECISION_NS))
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "power_tb.vvp",
@@ -190,14 +211,16 @@ def measure(folder):
         if not path.is_file():
             raise PowerFigureError(f"{path}: missing (make flow)")
     logic = logic_power(folder, simulate(folder))
-    return shares, logic
+    averaged = folder / "average"
+    logic_average = logic_power(averaged, simulate(averaged, MEAN))
+    return shares, logic, logic_average
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
-        shares, logic = measure(folder)
+        shares, logic, logic_average = measure(folder)
     except PowerFigureError as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
@@ -206,6 +229,8 @@ def main(argv=None):
           f"timed on {DATABASE.name} with {PARASITICS.name} and {TYPICAL}")
     print(f"logic activity: {len(CODES)} back-to-back conversions at 120 kHz with START high "
           f"(codes {codes}), VCD scope {SCOPE}")
+    print(f"averaging activity: {len(CODES)} readings of {MEAN} conversions with AVERAGE high "
+          f"and the same codes in turn, in the folder average")
     logic_uw = 1e6 * logic["total"]
     for name in SHARES:
         print(f"{name} = {shares[name]:.6g}")
@@ -214,6 +239,7 @@ def main(argv=None):
     print(f"logic_leakage_uw = {1e6 * logic['leakage']:.6g}")
     print(f"logic_uw = {logic_uw:.6g}")
     print(f"total_uw = {shares['analog_uw'] + logic_uw:.6g}")
+    print(f"logic_average_uw = {1e6 * logic_average['total']:.6g}")
     return 0
 
 

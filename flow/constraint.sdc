@@ -22,5 +22,9 @@ set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports {start rst
 # removal checks are dropped while the setup and recovery bound stays
 set_false_path -hold -from [get_ports {start rst_n}]
 
+# The charger holds trip, hyst and average steady over the clk edges that read them
+# and has no timing relation with clk, so paths from these settings are not timed.
+set_false_path -from [get_ports {trip[*] hyst[*] average}]
+
 set_output_delay -clock clk -min 0 [all_outputs]
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]

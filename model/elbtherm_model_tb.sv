@@ -5,12 +5,15 @@ module elbtherm_model_tb;
   parameter real CORE_LEVEL = 0.135;
   parameter real CORE_SLOPE = -0.29e-3;
   parameter real CORE_CURVATURE = 0.0;
+  parameter real CORE_CUBIC = 0.0;
   parameter real BUFFER_OFFSET = 0.0;
   parameter real BUFFER_GAIN = 1.0;
   parameter real BUFFER_CURVATURE = 0.0;
   parameter real VREFN = 0.0751;
   parameter real VREFP = 0.2001;
   parameter real COMPARATOR_OFFSET = 0.0;
+  parameter real NOISE_RMS = 0.0;
+  parameter integer NOISE_SEED = 1;
 
   localparam real CLOCK_PERIOD = 8333.3333;
   localparam int RESET_CYCLES = 3;
@@ -21,10 +24,17 @@ module elbtherm_model_tb;
   logic       start = 1'b0;
   real        temp_c = 25.0;
   real        vbuf = 0.0;
+  logic [9:0] trip = 10'd0;
+  logic [3:0] hyst = 4'd0;
+  logic       average = 1'b0;
   logic [9:0] model_code;
+  logic [1:0] model_code_fine;
+  logic       model_alert;
   logic       model_done;
   logic       model_valid;
   logic [9:0] converter_code;
+  logic [1:0] converter_code_fine;
+  logic       converter_alert;
   logic       converter_done;
   logic       converter_valid;
 
@@ -32,34 +42,49 @@ module elbtherm_model_tb;
       .CORE_LEVEL       (CORE_LEVEL),
       .CORE_SLOPE       (CORE_SLOPE),
       .CORE_CURVATURE   (CORE_CURVATURE),
+      .CORE_CUBIC       (CORE_CUBIC),
       .BUFFER_OFFSET    (BUFFER_OFFSET),
       .BUFFER_GAIN      (BUFFER_GAIN),
       .BUFFER_CURVATURE (BUFFER_CURVATURE),
       .VREFN            (VREFN),
       .VREFP            (VREFP),
-      .COMPARATOR_OFFSET(COMPARATOR_OFFSET)
+      .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
+      .NOISE_RMS        (NOISE_RMS),
+      .NOISE_SEED       (NOISE_SEED)
   ) model (
-      .temp_c(temp_c),
-      .clk   (clk),
-      .rst_n (rst_n),
-      .start (start),
-      .code  (model_code),
-      .done  (model_done),
-      .valid (model_valid)
+      .temp_c   (temp_c),
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .start    (start),
+      .trip     (trip),
+      .hyst     (hyst),
+      .average  (average),
+      .code     (model_code),
+      .code_fine(model_code_fine),
+      .done     (model_done),
+      .valid    (model_valid),
+      .alert    (model_alert)
   );
 
   elbtherm_converter #(
       .VREFN            (VREFN),
       .VREFP            (VREFP),
-      .COMPARATOR_OFFSET(COMPARATOR_OFFSET)
+      .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
+      .NOISE_RMS        (NOISE_RMS),
+      .NOISE_SEED       (NOISE_SEED)
   ) converter (
-      .vbuf (vbuf),
-      .clk  (clk),
-      .rst_n(rst_n),
-      .start(start),
-      .code (converter_code),
-      .done (converter_done),
-      .valid(converter_valid)
+      .vbuf     (vbuf),
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .start    (start),
+      .trip     (trip),
+      .hyst     (hyst),
+      .average  (average),
+      .code     (converter_code),
+      .code_fine(converter_code_fine),
+      .done     (converter_done),
+      .valid    (converter_valid),
+      .alert    (converter_alert)
   );
 
   string      path;

@@ -10,6 +10,7 @@ from elbtherm.budget import (
     resolution_c,
     table,
     three_sigma,
+    trim_noise_factor,
     window_volts,
 )
 
@@ -33,22 +34,59 @@ def test_resolution_rejects_rising_output():
         resolution_c(0.130, 0.150, 0.125)
 
 
-def test_corner_budget_known_answer():
-    budget = corner_budget(SENSOR, NOISE, WINDOW, 0.125, 0.05)
+def test_single_reading_known_answer():
+    single = corner_budget(SENSOR, NOISE, WINDOW, 0.125, 0.05)["single"]
     step = 70 * 0.125 / 1024 / 0.020
-    assert budget["curvature"] == pytest.approx(0.50)
-    assert budget["quantization"] == pytest.approx(step)
-    assert budget["settling"] == pytest.approx(0.25 * step)
-    assert budget["noise"] == pytest.approx(0.60)
-    assert budget["total"] == pytest.approx(0.50 + 1.25 * step + 0.05 + 0.60)
-    assert budget["total_averaged"] == pytest.approx(budget["total"] - 0.60 + 0.15)
-    assert budget["noise_averaged_rms_c"] == pytest.approx(0.05)
+    assert single["curvature"] == pytest.approx(0.50)
+    assert single["quantization"] == pytest.approx(step)
+    assert single["settling"] == pytest.approx(0.25 * step)
+    assert single["noise"] == pytest.approx(0.60)
+    assert "trim_noise" not in single
+    assert single["total"] == pytest.approx(0.50 + 1.25 * step + 0.05 + 0.60)
+
+
+def test_trim_noise_factor_known_answer():
+    # sqrt(50^2 + 20^2) / 70 on either side of the span's middle
+    assert trim_noise_factor(20.0) == pytest.approx(0.769309, abs=1e-6)
+    assert trim_noise_factor(50.0) == pytest.approx(0.769309, abs=1e-6)
+    assert trim_noise_factor(0.0) == pytest.approx(1.0)
+    assert trim_noise_factor(35.0) == pytest.approx(0.707107, abs=1e-6)
+
+
+def test_average_known_answer():
+    budget = corner_budget(SENSOR, NOISE, WINDOW, 0.125, 0.05)
+    average = budget["average"]
+    # one code is 0.427246 C, so a quarter code is 0.106812 C
+    assert average["curvature"] == pytest.approx(0.50)
+    assert average["quantization"] == pytest.approx(0.106812, abs=1e-6)
+    assert average["settling"] == pytest.approx(0.106812, abs=1e-6)
+    assert average["mismatch"] == pytest.approx(0.05)
+    # 0.20 C rms for one reading, 0.05 C rms for a mean of 16
+    assert budget["noise_average_rms_c"] == pytest.approx(0.05)
+    assert average["noise"] == pytest.approx(0.15)
+    # 3 x 0.05 x 0.769309
+    assert average["trim_noise"] == pytest.approx(0.115396, abs=1e-6)
+    assert average["total"] == pytest.approx(1.029019, abs=1e-6)
+
+
+def test_average_at_the_typical_slope():
+    # 0.24 C rms for one reading gives 0.06 C rms for each trim point
+    average = corner_budget(SENSOR, {"reading_noise_uv_est": 70.0, "reading_noise_c_est": 0.24},
+                            WINDOW, 0.125, 0.02)["average"]
+    assert average["noise"] == pytest.approx(0.18)
+    assert average["trim_noise"] == pytest.approx(0.138476, abs=1e-6)
 
 
 def test_curvature_counts_both_signs():
     positive = corner_budget({"bare_trim_error_c": 0.40}, NOISE, {**WINDOW, "buffer_bow_35c_c": -0.10}, 0.125, 0.0)
     negative = corner_budget(SENSOR, NOISE, WINDOW, 0.125, 0.0)
-    assert positive["curvature"] == pytest.approx(negative["curvature"]) == pytest.approx(0.50)
+    for mode in ("single", "average"):
+        assert positive[mode]["curvature"] == pytest.approx(negative[mode]["curvature"]) == pytest.approx(0.50)
+
+
+def test_negative_term_raises():
+    with pytest.raises(BudgetError):
+        corner_budget(SENSOR, {**NOISE, "reading_noise_c_est": -0.20}, WINDOW, 0.125, 0.05)
 
 
 def test_three_sigma_known_answer_and_too_few():
@@ -94,8 +132,14 @@ def test_collect_reads_every_run(tmp_path):
     make_folder(tmp_path)
     budgets, samples = collect(tmp_path, corners=("tt",), window_v=0.125)
     assert samples == 3
-    assert budgets["tt"]["mismatch"] == pytest.approx(3 * 0.01)
-    assert "| tt | 0.50 |" in table(budgets, samples)
+    assert budgets["tt"]["single"]["mismatch"] == pytest.approx(3 * 0.01)
+    assert budgets["tt"]["average"]["mismatch"] == pytest.approx(3 * 0.01)
+    printed = table(budgets, samples).splitlines()
+    rows = [line for line in printed if line.startswith("| tt |")]
+    assert len(rows) == 2
+    assert rows[0].split(" | ")[5:7] == ["0.60", "1.66"]
+    assert rows[1].split(" | ")[5:8] == ["0.15", "0.12", "1.01"]
+    assert "over 3 samples at tt" in " ".join(printed)
 
 
 @pytest.mark.parametrize("drop", ["sensor", "noise", "window"])

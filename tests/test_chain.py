@@ -69,6 +69,10 @@ FAULTY_RUNS = [
     ("chain_70c.raw", dict(codes=[200]), "second run at 70 C"),
     ("chain_70c_reset.raw", dict(codes=[200, 200], valid_from=1), "valid"),
     ("chain_35c.raw", dict(codes=[ramp_code(35)], tracks=False), "never tracked"),
+    ("chain_70c_reset.raw", dict(codes=[200, 200], alert=[False, False]), "ALERT is not high"),
+    ("chain_70c_reset.raw", dict(codes=[200, 200], alert=[True, True]), "ALERT is not low"),
+    ("chain_35c.raw", dict(codes=[ramp_code(35)], alert=[True]), "ALERT is not low"),
+    ("chain_70c_reset.raw", dict(codes=[200, 200], trip=100, alert=[True, True]), "ALERT is not low"),
 ]
 
 
@@ -77,6 +81,35 @@ def test_faulty_run_fails(tmp_path, name, record, words):
     write_sweep(tmp_path)
     write_raw(tmp_path / name, conversion_record(**record))
     with pytest.raises(chain.ChainError, match=words):
+        chain.figures(tmp_path)
+
+
+def test_alert_rises_on_the_second_hot_reading_only(tmp_path):
+    write_sweep(tmp_path)
+    found = chain.figures(tmp_path)
+    assert found["alert_70c"] == 1 and found["alert_runs_high"] == 1
+
+
+def test_alert_stays_low_when_trip_lies_below_the_codes(tmp_path):
+    write_sweep(tmp_path)
+    write_raw(tmp_path / "chain_70c_reset.raw", conversion_record([200, 200], trip=150))
+    assert chain.figures(tmp_path)["alert_70c"] == 0
+
+
+def test_expected_alert_follows_the_rule():
+    codes = [500, 400, 399, 500, 404, 403, 410, 405, 406, 300]
+    assert chain.expected_alert(codes, trip=400, hysteresis=4) == [
+        False, False, True, True, True, True, True, False, False, False]
+    assert chain.expected_alert([1023, 1023], trip=1023, hysteresis=15) == [False, True]
+    assert chain.expected_alert([0, 0, 16, 16], trip=0, hysteresis=15) == [False, True, True, False]
+
+
+def test_untied_trip_pin_fails(tmp_path):
+    write_sweep(tmp_path)
+    record = conversion_record([ramp_code(35)])
+    record["v(trip3)"] = record["v(done)"]
+    write_raw(tmp_path / "chain_35c.raw", record)
+    with pytest.raises(chain.ChainError, match="not tied"):
         chain.figures(tmp_path)
 
 

@@ -5,12 +5,12 @@ from elbtherm import model
 from elbtherm.trim import TrimError
 
 TEMPS = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
-LEVEL, SLOPE, CURVATURE = 0.1338, -287.6e-6, -92e-9
+LEVEL, SLOPE, CURVATURE, CUBIC = 0.1338, -287.6e-6, -92e-9, 2.8e-9
 OFFSET, GAIN, BOW = 3.4e-3, 1.022, 0.38
 
 
 def core(temp):
-    return LEVEL + SLOPE * (temp - 35) + CURVATURE * (temp - 35) ** 2
+    return LEVEL + SLOPE * (temp - 35) + CURVATURE * (temp - 35) ** 2 + CUBIC * (temp - 35) ** 3
 
 
 def buffer(vctat):
@@ -21,17 +21,25 @@ def buffer(vctat):
 # fits
 
 
-def test_core_fit_recovers_a_known_quadratic():
-    (level, slope, curvature), residuals = model.fit_core([(temp, core(temp)) for temp in TEMPS])
+def test_core_fit_recovers_a_known_cubic():
+    (level, slope, curvature, cubic), residuals = model.fit_core([(temp, core(temp)) for temp in TEMPS])
     assert level == pytest.approx(LEVEL, abs=1e-9)
     assert slope == pytest.approx(SLOPE, rel=1e-6)
     assert curvature == pytest.approx(CURVATURE, rel=1e-4)
+    assert cubic == pytest.approx(CUBIC, rel=1e-4)
     assert np.max(np.abs(residuals)) < 1e-9
+
+
+def test_core_fit_leaves_no_quarter_code_of_cubic_bend():
+    # the drawn core's levels at tt from 0 to 70 C in 10 C steps (model bench)
+    levels = [0.14371983, 0.14094523, 0.13811699, 0.13524385, 0.13234148, 0.12942841, 0.12652358, 0.12364398]
+    _, residuals = model.fit_core(list(zip(TEMPS, levels)))
+    assert np.max(np.abs(residuals)) < 5e-6
 
 
 def test_core_fit_takes_points_in_any_order():
     points = [(temp, core(temp)) for temp in reversed(TEMPS)]
-    (_, slope, _), _ = model.fit_core(points)
+    (_, slope, _, _), _ = model.fit_core(points)
     assert slope == pytest.approx(SLOPE, rel=1e-6)
 
 
@@ -51,7 +59,7 @@ def test_buffer_fit_recovers_a_known_quadratic():
 
 
 def test_front_end_reproduces_the_fitted_levels():
-    parameters = {"CORE_LEVEL": LEVEL, "CORE_SLOPE": SLOPE, "CORE_CURVATURE": CURVATURE,
+    parameters = {"CORE_LEVEL": LEVEL, "CORE_SLOPE": SLOPE, "CORE_CURVATURE": CURVATURE, "CORE_CUBIC": CUBIC,
                   "BUFFER_OFFSET": OFFSET, "BUFFER_GAIN": GAIN, "BUFFER_CURVATURE": BOW}
     assert model.front_levels(parameters, TEMPS) == pytest.approx([buffer(core(temp)) for temp in TEMPS], abs=1e-12)
 
@@ -69,8 +77,8 @@ def test_temperature_and_level_swapped_in_each_point_raise():
 
 
 def test_missing_core_points_raise():
-    with pytest.raises(model.FitError, match="at least 4"):
-        model.fit_core([(temp, core(temp)) for temp in (0.0, 35.0, 70.0)])
+    with pytest.raises(model.FitError, match="at least 5"):
+        model.fit_core([(temp, core(temp)) for temp in (0.0, 20.0, 35.0, 70.0)])
     with pytest.raises(model.FitError, match="trim range"):
         model.fit_core([(temp, core(temp)) for temp in TEMPS if temp < 70])
 
@@ -271,7 +279,7 @@ def test_clean_log_passes_and_exit_code_counts(tmp_path):
 
 
 def test_parameters_come_back_from_the_printed_figures(tmp_path):
-    values = {"CORE_LEVEL": LEVEL, "CORE_SLOPE": SLOPE, "CORE_CURVATURE": CURVATURE, "BUFFER_OFFSET": OFFSET,
+    values = {"CORE_LEVEL": LEVEL, "CORE_SLOPE": SLOPE, "CORE_CURVATURE": CURVATURE, "CORE_CUBIC": CUBIC, "BUFFER_OFFSET": OFFSET,
               "BUFFER_GAIN": GAIN, "BUFFER_CURVATURE": BOW, "VREFN": 0.0751, "VREFP": 0.19984, "COMPARATOR_OFFSET": 351e-6}
     log = tmp_path / "command.log"
     log.write_text("".join(f"{figure} = {values[name] * scale:.9g}\n" for name, (figure, scale) in model.PARAMETERS.items()))
@@ -299,3 +307,161 @@ def test_a_sweep_that_misses_codes_raises():
     levels = np.linspace(0, 0.05, 1000)
     with pytest.raises(model.ModelBenchError, match="does not cross"):
         model.transitions(levels, np.floor(levels / 1e-4).astype(int))
+
+
+# noise term and readings of the model in Icarus
+
+FIT = {"CORE_LEVEL": 0.133794, "CORE_SLOPE": -287.628e-6, "CORE_CURVATURE": -92.1009e-9, "CORE_CUBIC": 0.0,
+       "BUFFER_OFFSET": 3.37637e-3, "BUFFER_GAIN": 1.02199, "BUFFER_CURVATURE": 0.37248,
+       "VREFN": 0.0751, "VREFP": 0.201506, "COMPARATOR_OFFSET": -1297.43e-6}
+NOISE_RMS = 68.676e-6
+
+# codes of the noiseless model with the tt fit, taken before it had a noise term
+KNOWN_TEMPS = [-40.0, 0.0, 7.3, 20.0, 25.0, 33.3, 45.0, 50.0, 61.7, 70.0, 125.0]
+KNOWN_TEMP_CODES = [688, 596, 578, 548, 537, 517, 489, 477, 449, 429, 294]
+KNOWN_VBUF = [0.05, 0.0751, 0.0763, 0.1, 0.125, 0.13, 0.1473, 0.15, 0.2, 0.2015, 0.25]
+KNOWN_VBUF_CODES = [0, 10, 20, 212, 414, 455, 595, 617, 1022, 1023, 1023]
+STEP_TEMPS = [2.5 * index for index in range(29)]
+STEP_CODES = [596, 590, 584, 578, 572, 566, 560, 554, 548, 543, 537, 531, 525, 519, 513,
+              507, 501, 495, 489, 483, 477, 471, 465, 459, 453, 447, 441, 435, 429]
+
+
+def test_noiseless_model_gives_its_known_codes(tmp_path):
+    assert model.run_model(tmp_path / "temps", FIT, KNOWN_TEMPS) == KNOWN_TEMP_CODES
+    assert model.run_model(tmp_path / "steps", FIT, STEP_TEMPS) == STEP_CODES
+    assert model.run_model(tmp_path / "vbuf", FIT, KNOWN_VBUF, kind="vbuf") == KNOWN_VBUF_CODES
+
+
+def test_zero_noise_with_a_seed_gives_the_known_codes(tmp_path):
+    quiet = FIT | {"NOISE_RMS": 0.0, "NOISE_SEED": 7}
+    assert model.run_model(tmp_path / "steps", quiet, STEP_TEMPS) == STEP_CODES
+    assert model.run_model(tmp_path / "vbuf", quiet, KNOWN_VBUF, kind="vbuf") == KNOWN_VBUF_CODES
+
+
+def test_noise_moves_codes_by_a_few_and_repeats_with_its_seed(tmp_path):
+    runs = [model.run_model(tmp_path / f"run_{index}", FIT | {"NOISE_RMS": NOISE_RMS, "NOISE_SEED": seed}, STEP_TEMPS)
+            for index, seed in enumerate((1, 1, 2))]
+    assert runs[0] == runs[1]
+    assert runs[0] != runs[2]
+    for codes in runs:
+        assert codes != STEP_CODES
+        assert max(abs(code - known) for code, known in zip(codes, STEP_CODES)) <= 3
+    assert max(abs(first - second) for first, second in zip(runs[0], runs[2])) <= 4
+
+
+def test_noise_amplitude_is_in_volts_at_the_sampled_level(tmp_path):
+    lsb = (FIT["VREFP"] - FIT["VREFN"]) / 1024
+    middle = FIT["VREFN"] + FIT["COMPARATOR_OFFSET"] + 400.5 * lsb
+    codes = np.array(model.run_model(tmp_path, FIT | {"NOISE_RMS": NOISE_RMS, "NOISE_SEED": 3}, [middle] * 1000, kind="vbuf"))
+    expected = np.sqrt((NOISE_RMS / lsb) ** 2 + 1 / 12)
+    assert codes.mean() == pytest.approx(400, abs=0.1)
+    assert codes.std() == pytest.approx(expected, rel=0.15)
+
+
+ALERT_TEMPS = [40.0, 44.0, 46.0, 46.0, 46.0, 42.0, 42.0, 42.0]
+ALERT_CODES = [501, 491, 487, 487, 487, 496, 496, 496]
+ALERT_LEVELS = [0, 0, 0, 1, 1, 1, 0, 0]
+
+
+@pytest.mark.parametrize("average", [False, True])
+def test_alert_of_noiseless_readings(tmp_path, average):
+    found = model.run_readings(tmp_path, FIT, ALERT_TEMPS, trip=489, hyst=4, average=average)
+    assert list(found["code"]) == ALERT_CODES
+    assert list(found["fine"]) == [0] * len(ALERT_TEMPS)
+    assert list(found["alert"]) == ALERT_LEVELS
+    assert np.diff(found["time_us"]) == pytest.approx(model.CONVERSION_US * (16 if average else 1), abs=0.01)
+
+
+def test_averaged_readings_with_noise_reach_quarter_codes(tmp_path):
+    noisy = FIT | {"NOISE_RMS": NOISE_RMS, "NOISE_SEED": 3}
+    found = model.run_readings(tmp_path / "first", noisy, [44.57] * 20, trip=489, hyst=4, average=True)
+    again = model.run_readings(tmp_path / "again", noisy, [44.57] * 20, trip=489, hyst=4, average=True)
+    values = found["code"] + found["fine"] / 4
+    assert np.any(found["fine"] != 0)
+    assert np.all(np.abs(values - 490) <= 1)
+    assert list(again["code"] + again["fine"] / 4) == list(values)
+
+
+def test_temperature_at_a_code_position_matches_the_model(tmp_path):
+    trip = model.temperature_at(FIT, 490)
+    assert model.run_model(tmp_path, FIT, [trip - 2e-3, trip + 2e-3]) == [490, 489]
+    assert model.temperature_at(FIT, 490.5) < trip
+    with pytest.raises(model.ModelBenchError, match="outside"):
+        model.temperature_at(FIT, 700)
+
+
+def test_alert_edges_count_from_the_reset_level():
+    assert model.alert_edges([1, 2, 3, 4, 5, 6], [0, 1, 1, 0, 1, 1]) == ([2, 5], [4])
+    assert model.alert_edges([1, 2, 3], [1, 1, 0]) == ([1], [3])
+    assert model.alert_edges([1, 2], [0, 0]) == ([], [])
+
+
+def test_bench_parameters_carry_no_noise(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("".join(f"{figure} = {FIT[name] * scale:.9g}\n" for name, (figure, scale) in model.PARAMETERS.items()))
+    assert set(model.parameters_from(model.read_figures(log))) == set(FIT)
+
+
+READINGS = ("reading 154.167 temperature 40 code 501 fine 0 alert 0\n"
+            "reading 254.167 temperature 44 code 491 fine 0 alert 0\n"
+            "model readings 2 trip 489 hyst 4 average 0\n"
+            "model/elbtherm_records_tb.sv:120: $finish called at 254166666 (1ps)\n")
+
+
+def test_readings_are_read():
+    found = model.parse_readings(READINGS, [40.0, 44.0], 489, 4, False)
+    assert list(found["code"]) == [501, 491]
+    assert list(found["alert"]) == [0, 0]
+
+
+@pytest.mark.parametrize("garbled", [
+    READINGS.replace("code 491", "code 1024"),
+    READINGS.replace("fine 0 alert 0\nmodel", "fine 2 alert 0\nmodel"),
+    READINGS.replace("alert 0\nmodel", "alert x\nmodel"),
+    READINGS.replace("254.167", "264.167", 1),
+    READINGS.replace("readings 2", "readings 3"),
+    READINGS.replace("hyst 4", "hyst 0"),
+    READINGS.replace("average 0", "average 1"),
+    READINGS.replace("model readings 2 trip 489 hyst 4 average 0\n", ""),
+    READINGS.replace("temperature 44", "temperature 45"),
+    READINGS + "reading 354.167 temperature 46 code 487 fine 0 alert 0\n",
+])
+def test_garbled_readings_raise(garbled):
+    with pytest.raises(model.ModelOutputError):
+        model.parse_readings(garbled, [40.0, 44.0], 489, 4, False)
+
+
+def test_averaged_readings_must_be_sixteen_conversions_apart():
+    text = READINGS.replace("average 0", "average 1")
+    with pytest.raises(model.ModelOutputError, match="apart"):
+        model.parse_readings(text, [40.0, 44.0], 489, 4, True)
+
+
+NOISE_LOG = "Circuit: noise\nreading_noise_uv_est = 6.8676210514e+01\nreading_noise_c_est = 2.3439496840e-01\n"
+
+
+def test_noise_is_read_from_the_bench_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(NOISE_LOG)
+    assert model.read_noise(log) == pytest.approx(68.676210514e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (NOISE_LOG.replace("reading_noise_uv_est = 6.8676210514e+01\n", ""), "no reading_noise_uv_est"),
+    (NOISE_LOG.replace("6.8676210514e+01", "nan"), "garbled"),
+    (NOISE_LOG.replace("6.8676210514e+01", "6.86e+01 uV"), "garbled"),
+    (NOISE_LOG.replace("6.8676210514e+01", "0"), "not the noise"),
+    (NOISE_LOG.replace("6.8676210514e+01", "-6.8676210514e+01"), "not the noise"),
+    (NOISE_LOG + "reading_noise_uv_est = 7.0e+01\n", "different values"),
+    ("Error: unknown subckt: xbuffer\n" + NOISE_LOG, "ngspice"),
+])
+def test_missing_or_garbled_noise_raises(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(model.ModelBenchError, match=message):
+        model.read_noise(log)
+
+
+def test_missing_noise_log_raises(tmp_path):
+    with pytest.raises(model.ModelBenchError, match="missing"):
+        model.read_noise(tmp_path / "run.log")

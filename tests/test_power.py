@@ -90,9 +90,18 @@ def test_missing_annotation_raises():
         parse_annotation("Annotated 412 pin activities.\n")
 
 
+def test_simulation_known_answer():
+    assert parse_simulation(f"readings = {len(power.CODES)}\nerrors = 0\n") == len(power.CODES)
+
+
 def test_simulation_with_wrong_code_raises():
     with pytest.raises(PowerFigureError, match="wrongly"):
-        parse_simulation(f"conversions = {len(power.CODES)}\nerrors = 1\n")
+        parse_simulation(f"readings = {len(power.CODES)}\nerrors = 1\n")
+
+
+def test_simulation_with_short_window_raises():
+    with pytest.raises(PowerFigureError, match="readings in the window"):
+        parse_simulation(f"readings = {len(power.CODES) - 1}\nerrors = 0\n")
 
 
 def test_unfinished_simulation_raises():
@@ -105,11 +114,23 @@ def test_missing_deck_log_fails(tmp_path, capsys):
     assert "run.log: missing" in capsys.readouterr().err
 
 
-def test_total_adds_logic_to_analog(tmp_path, monkeypatch, capsys):
+def test_total_adds_single_reading_logic_to_analog(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(DECK_LOG)
-    monkeypatch.setattr(power, "measure", lambda folder: (parse_shares(DECK_LOG), parse_power_report(REPORT)))
+    averaging = {name: 2 * value for name, value in parse_power_report(REPORT).items()}
+    monkeypatch.setattr(power, "measure",
+                        lambda folder: (parse_shares(DECK_LOG), parse_power_report(REPORT), averaging))
     assert power.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["logic_uw"]) == pytest.approx(0.32074)
     assert float(printed["total_uw"]) == pytest.approx(1.812 + 0.32074)
+    assert float(printed["logic_average_uw"]) == pytest.approx(0.64148)
     assert float(printed["dac_uw"]) == pytest.approx(0.015)
+
+
+def test_testbench_modes():
+    single = power.TESTBENCH.format(period=1.0, count=5, mean=1, settle=2, trip=500, hysteresis=4, average=0,
+                                    codes="1, 2, 3, 4, 5", decision=200)
+    averaging = power.TESTBENCH.format(period=1.0, count=5, mean=16, settle=2, trip=500, hysteresis=4, average=1,
+                                       codes="1, 2, 3, 4, 5", decision=200)
+    assert "logic average = 1'b0;" in single and "localparam int MEAN = 1;" in single
+    assert "logic average = 1'b1;" in averaging and "localparam int MEAN = 16;" in averaging

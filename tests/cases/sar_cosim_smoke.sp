@@ -20,19 +20,24 @@ vstart start_a 0 pwl(0 0 2u 0 2.005u {vdd})
 vrst rst_a 0 pwl(0 0 10u 0 10.005u {vdd} 46.833u {vdd} 46.838u 0
 + {46.833u + tclk} 0 {46.838u + tclk} {vdd})
 
-abridge_in [clk_a rst_a start_a] [clk rst_n start] to_digital
+* TRIP = 610 lies above the input's code, so both readings after the reset are hot,
+* with HYST = 4 and AVERAGE low
+vtie_high tie_high_a 0 {vdd}
+vtie_low tie_low_a 0 0
+
+abridge_in [clk_a rst_a start_a tie_high_a tie_low_a] [clk rst_n start high low] to_digital
 .model to_digital adc_bridge in_low = {vdd / 2} in_high = {vdd / 2}
 
 * logic under test
 * A delay above 1 ns avoids d_cosim's zero-delay warning on the first 1 ns step.
-asar [cmp start rst_n clk]
+asar [low low high low low high low low high high low low low high low cmp start rst_n clk]
 + [sample sample_top cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+  c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done valid] sar_ctrl
++  c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done valid fine1 fine0 alert] sar_ctrl
 .model sar_ctrl d_cosim delay = 2n simulation = "build/cosim/sar_cosim.so"
 
-abridge_out [sample cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done valid]
+abridge_out [sample cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done valid fine1 fine0 alert]
 + [sample_a cmp_clk_a d9_a d8_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a
-+  c9_a c8_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a] to_analog
++  c9_a c8_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a fine1_a fine0_a alert_a] to_analog
 .model to_analog dac_bridge out_low = 0 out_high = {vdd}
 
 * ideal array and comparator
@@ -53,7 +58,7 @@ bcode code 0 v = (512 * v(c9_a) + 256 * v(c8_a) + 128 * v(c7_a) + 64 * v(c6_a)
 
 .control
 set num_threads = 1
-save sample_a cmp_clk_a d9_a code done_a valid_a
+save sample_a cmp_clk_a d9_a code done_a valid_a fine1_a fine0_a alert_a
 tran 50n 300u
 
 * trial bit set in B9, then dropped by the reset
@@ -70,6 +75,10 @@ meas tran valid_first find v(valid_a) at = 183u
 meas tran done_after find v(done_a) at = 190u
 meas tran code_second find v(code) at = 295u
 meas tran done_second find v(done_a) at = 283u
+meas tran alert_first find v(alert_a) at = 183u
+meas tran alert_second find v(alert_a) at = 283u
+meas tran fine1_second find v(fine1_a) at = 283u
+meas tran fine0_second find v(fine0_a) at = 283u
 meas tran done_rise_first when v(done_a) = 0.9 rise = 1
 meas tran done_rise_second when v(done_a) = 0.9 rise = 2
 
@@ -99,6 +108,14 @@ if done_first < 0.9 | done_after > 0.9 | done_second < 0.9
 end
 if abs(done_rise_first - 179.17u) > 0.1u | abs(done_rise_second - 279.17u) > 0.1u
   echo "FAIL: done is not at 179.17 and 279.17 us"
+  let failures = failures + 1
+end
+if alert_first > 0.9 | alert_second < 0.9
+  echo "FAIL: alert is not raised by the second hot reading"
+  let failures = failures + 1
+end
+if fine1_second > 0.9 | fine0_second > 0.9
+  echo "FAIL: code_fine is not zero with AVERAGE low"
   let failures = failures + 1
 end
 if first <> expected | second <> expected

@@ -1,6 +1,6 @@
 # elbtherm die-temperature monitor
 
-elbtherm is a die-temperature monitor IP for the sky130 analog island of a battery-charger power-management chip. It reads the die temperature from 0 to 70 C for the charger's thermal policy and throttle telemetry, with an error of at most 3 C at every corner after a two-point trim at 0 and 70 C. A two-transistor CTAT core turns temperature into a voltage, a unity buffer copies it onto a 10-bit binary capacitor DAC, and a StrongARM comparator under SAR logic converts it at 10 kS/s. The code falls as temperature rises.
+elbtherm is a die-temperature monitor IP for the sky130 analog island of a battery-charger power-management chip. It reads the die temperature from 0 to 70 C for the charger's thermal policy and throttle telemetry, with an error of at most 3 C at every corner after a two-point trim at 0 and 70 C. A two-transistor CTAT core turns temperature into a voltage, a unity buffer copies it onto a 10-bit binary capacitor DAC, and a StrongARM comparator under SAR logic converts it at 10 kS/s. The code falls as temperature rises. A thermal alert with a programmable trip code and hysteresis tells the charger's policy that the die is hot, and an averaging mode gives each reading as the mean of 16 conversions to a quarter code.
 
 ## Block diagram
 
@@ -11,7 +11,8 @@ elbtherm is a die-temperature monitor IP for the sky130 analog island of a batte
         │ 1 pF       │        (−)◄──┘  1 pF                          VREFN ────►(+) + SR latch      │
  VSS ───┴────────────┘         IBIAS mirror          ▲ sample, sample_top, dac[9:0]   ▲ cmp_clk     │
                                                      └─────── SAR logic (rtl/sar_ctrl.sv) ◄──────────┘
-                                        CLK, START, RST_N ─►           ─► CODE[9:0], DONE, VALID
+                              CLK, START, RST_N, TRIP[9:0], ─►           ─► CODE[9:0], CODE_FINE[1:0],
+                              HYST[3:0], AVERAGE                             DONE, VALID, ALERT
 ```
 
 The sensor is a diode-connected pfet_01v8 (16 fingers of 4/16 um, body on VSENS) on a diode-connected nfet_01v8 (32 fingers of 48/0.5 um), both in weak inversion at every corner and temperature, with a 1 pF MIM filter on their midpoint vctat. The buffer is a five-transistor follower with a pfet_01v8 input pair in its own well, an nfet_01v8 mirror and a tail mirrored 1:5 from IBIAS. The DAC is a binary array of 1023 MIM units of 6.1 fF in ten bits plus a termination unit, sampled on its bottom plates with the top plate on VREFN. The comparator's reference input holds VREFN sampled onto a copy of the array, drawn from the same unit, which is sampled with the top plate and held from the end of sampling through B0, so the kick-back of each decision and a change of VDD during the bit cycles are common-mode. The comparator's input pair sits in a well of its own fed from VDD through a low-pass, and so does the driver of the sampling switches, so a ripple on VDD does not reach the inputs.
@@ -26,11 +27,16 @@ The sensor is a diode-connected pfet_01v8 (16 fingers of 4/16 um, body on VSENS)
 | VREFN | input | 0.0751 V, source impedance at most 10 kOhm | bottom of the conversion window and top-plate reference |
 | IBIAS | input | 100 nA drawn out of the pin | bias of the buffer, from a PMOS diode at about VDD - 0.6 V |
 | CLK | input | 120 kHz, VDD logic levels | bit clock |
-| START | input | VDD logic | conversions repeat while START is high |
+| START | input | VDD logic | a rising edge begins a reading, and readings repeat while START is high |
 | RST_N | input | VDD logic, active low | asynchronous reset, released through a two-flop synchroniser |
-| CODE[9:0] | output | VDD logic, 10 fF load | result, updated with DONE |
+| TRIP[9:0] | input | VDD logic | alert threshold as a code. A reading at or below TRIP is hot. |
+| HYST[3:0] | input | VDD logic | hysteresis of the alert in codes, 0 to 15 (0 to about 6.5 C) |
+| AVERAGE | input | VDD logic | high: each reading is the mean of 16 conversions |
+| CODE[9:0] | output | VDD logic, 10 fF load | reading, updated with DONE |
+| CODE_FINE[1:0] | output | VDD logic, 10 fF load | quarter codes of the mean in averaging mode, zero otherwise |
 | DONE | output | VDD logic | high for one CLK cycle when CODE is new |
 | VALID | output | VDD logic | set by the first DONE after reset, cleared by reset |
+| ALERT | output | VDD logic, 10 fF load | die hot, with the rules under Thermal alert |
 
 ## Conversion
 
@@ -44,13 +50,41 @@ A conversion takes 12 CLK cycles (100 us at 120 kHz), so back-to-back conversion
 
 The code is floor(1024 (vbuf - VREFN)/(VREFP - VREFN)), limited to 0 to 1023. START passes two flops, so S1 of the first conversion begins on the third rising CLK edge after START rises, wherever in the cycle START rose, and DONE rises on the fifteenth. After reset the same holds from the rise of RST_N. In idle and in reset the array tracks vbuf, so the first conversion after a reset, even one that cut a conversion short, is as good as the next.
 
+## Readings and averaging
+
+A reading is one conversion while AVERAGE is low. While AVERAGE is high it is the mean of 16 back-to-back conversions, and DONE rises once per reading, 192 CLK cycles apart with START held (1.6 ms, 625 readings a second). CODE and CODE_FINE then carry the sum of the 16 codes divided by four and truncated, so the mean is CODE + CODE_FINE/4. The mean has a quarter of the noise of one conversion, and its quarter code is dithered by that noise.
+
+| Event | AVERAGE low | AVERAGE high |
+|---|---|---|
+| first DONE after START rises, or after RST_N rises with START high | 15th rising CLK edge | 195th rising CLK edge |
+| DONE to DONE with START held | 12 cycles (100 us) | 192 cycles (1.6 ms) |
+| CODE_FINE | 0 | sum of the 16 codes, bits 3 and 2 |
+
+A rising edge of START begins a fresh reading, from idle or from any cycle of a reading under way. A conversion or a mean under way is dropped, and its conversions are never mixed into the next reading. A reading that ends on that very edge is still delivered with DONE. Once a reading has begun it runs all its conversions even if START falls, so a START pulse of one CLK cycle gives one whole reading in either mode. The logic takes AVERAGE on the rising CLK edge that begins a reading (S1 of its first conversion), which with START held is the edge that ends the previous reading. A change of AVERAGE during a reading therefore takes effect from the next one, and that reading starts with an empty sum.
+
+## Thermal alert
+
+ALERT compares each reading's CODE with TRIP and with TRIP + HYST. The sum is formed with one more bit, so it never wraps.
+
+| Condition at the end of a reading | Effect |
+|---|---|
+| CODE at or below TRIP (hot), and the reading before it hot as well | ALERT is set |
+| CODE above TRIP + HYST (cool), and the reading before it cool as well | ALERT is cleared |
+| CODE between TRIP + 1 and TRIP + HYST | ALERT holds, and both runs of two start again |
+
+ALERT changes only on the rising CLK edge on which DONE rises, so it can be read with CODE. It is low in reset and cannot rise before the second reading after reset, so it is never high while VALID is low. A single reading spoiled by a supply step or a noise peak cannot move it. Reset and every rising edge of START clear both two-reading runs but not ALERT itself. ALERT therefore keeps its last state while START is low, and a policy that pulses START for single readings never moves it. A policy that relies on ALERT must hold START high. In averaging mode the alert compares the mean's CODE, without CODE_FINE.
+
+For a trip temperature T the trip code is TRIP = floor(c0 - T (c0 - c70)/70) from the trim codes c0 and c70 below. One code is 0.41 to 0.44 C over the corners, so HYST = 4 gives about 1.7 C of hysteresis. With one reading's noise of 0.23 C rms at tt, a hysteresis of 4 codes keeps ALERT free of chatter at a constant temperature at the trip (model records below).
+
+TRIP, HYST and AVERAGE have no synchroniser. The logic reads TRIP and HYST on the rising CLK edge that ends a reading and AVERAGE on the edge that begins one, so each must be steady for a CLK cycle on either side of those edges. They can be changed while START is low or in the cycles between two DONE pulses other than the last one before DONE.
+
 ## Start-up and reset
 
-RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them leaves its range. The buffered output settles within 0.1 mV of its final value 1.07 ms after the supply ramps at ss and 0 C, the slowest case, from either supply order, and a conversion before that would set VALID on a false reading. RST_N is asserted at once and released two rising CLK edges after it rises. Reset clears the bits, cmp_clk, CODE, DONE and VALID, so a thermal policy must ignore CODE while VALID is low.
+RST_N must stay low until 2 ms after VDD, VSENS and IBIAS are all within range, and again after any of them leaves its range. The buffered output settles within 0.1 mV of its final value 1.07 ms after the supply ramps at ss and 0 C, the slowest case, from either supply order, and a conversion before that would set VALID on a false reading. RST_N is asserted at once and released two rising CLK edges after it rises. Reset clears the bits, cmp_clk, CODE, CODE_FINE, DONE, VALID and ALERT, the conversion count and the sum of a mean, and the alert's two-reading runs, so a thermal policy must ignore CODE while VALID is low.
 
 ## Trim
 
-Each part is trimmed at two temperatures, 0 C and 70 C, from the average of 16 conversions at each. With the averaged codes c0 and c70 the reading of a code c is
+Each part is trimmed at two temperatures, 0 C and 70 C, from a reading in averaging mode at each (CODE + CODE_FINE/4). With the averaged codes c0 and c70 the reading of a code c is
 
     T = 70 C x (c0 - c)/(c0 - c70)
 
