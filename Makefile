@@ -38,15 +38,19 @@ deps:
 
 # signoff runs a bench only for its rows, so the figure-only benches sensor and noise run here
 # at every corner, one corner a call, because signoff refuses a list of corners that set vdd
-# for the sensor deck, which has no VDD supply. The configurations run side by side, because the
-# drawn cells' short runs fill the cores that the monitor's last chain transients leave idle, and
-# each log is printed once its run has ended.
+# for the sensor deck, which has no VDD supply. The corners run side by side, and so do the
+# configurations, because the drawn cells' short runs fill the cores that the monitor's last
+# transients leave idle. Each log is printed once its run has ended.
 test: deps all layout
 	$(PYTHON) -m pytest -q tests
-	for corner in $(CORNERS); do \
-		signoff sim signoff/elbtherm.toml sensor noise --corner $$corner -j 2 --out build/sim/figures_$$corner || exit 1; \
-	done
 	@mkdir -p build/logs
+	@pids=""; for corner in $(CORNERS); do \
+		signoff sim signoff/elbtherm.toml sensor noise --corner $$corner -j 2 --out build/sim/figures_$$corner \
+			> build/logs/figures_$$corner.log 2>&1 & pids="$$pids $$!:$$corner"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; cat build/logs/figures_$${entry#*:}.log; \
+	done; exit $$status
 	@pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
@@ -68,7 +72,7 @@ chain: deps all
 # one reading of 16 conversions in averaging mode on the transistors at tt and 35 C, about 20 minutes
 average-reading: deps all layout
 	@mkdir -p build
-	signoff sim signoff/elbtherm.toml average --corner tt --out build/average > build/average.txt 2>&1; \
+	signoff sim benches/averaging.toml average --corner tt_35c --out build/average > build/average.txt 2>&1; \
 		status=$$?; cat build/average.txt; exit $$status
 
 # error budget at every corner from the figure benches at the nominal sample and the mismatch run at tt

@@ -1,4 +1,4 @@
-elbtherm whole chain at 35 C in averaging mode, one reading of 16 conversions from tracking
+elbtherm whole chain in averaging mode, one reading of 16 conversions from tracking at the corner's temperature
 .include ../design/params.spice
 .include ../design/elbtherm.spice
 .include alert_ties.spice
@@ -51,7 +51,6 @@ set num_threads=1
 * each conversion's code is read from the DAC's bit lines in B0 and the comparator's decision at its end
 save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(code_fine1) v(code_fine0) v(average) v(xdut.xcore.sample_d) v(xdut.xcore.cmp_out) v(xdut.xcore.d9_d) v(xdut.xcore.d8_d) v(xdut.xcore.d7_d) v(xdut.xcore.d6_d) v(xdut.xcore.d5_d) v(xdut.xcore.d4_d) v(xdut.xcore.d3_d) v(xdut.xcore.d2_d) v(xdut.xcore.d1_d)
 let average_stop = 197.5 * clock_period
-option temp=35
 tran $&tran_step $&average_stop 0 $&tran_max
 write chain_average_35c.raw v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(code_fine1) v(code_fine0) v(average) v(xdut.xcore.sample_d) v(xdut.xcore.cmp_out) v(xdut.xcore.d9_d) v(xdut.xcore.d8_d) v(xdut.xcore.d7_d) v(xdut.xcore.d6_d) v(xdut.xcore.d5_d) v(xdut.xcore.d4_d) v(xdut.xcore.d3_d) v(xdut.xcore.d2_d) v(xdut.xcore.d1_d)
 .endc

@@ -192,7 +192,7 @@ The reviewer found no fault in the SAR sequences (START 1 ns before and after an
 Review of the built monitor
 ---------------------------
 
-The monitor with every row met and the sensor and buffer drawn was read as at a design review, with the whole CI run on a clean clone and a chain deck of the reviewer's own that ran sequences and temperatures which no bench uses. Findings 28, 29 and 31 concern the thermal alert and the averaging mode, which are not built yet and stand in the pending list. The others are below.
+The monitor with every row met and the sensor and buffer drawn was read as at a design review, with the whole CI run on a clean clone and a chain deck of the reviewer's own that ran sequences and temperatures which no bench uses. Findings 28, 29 and 31 concern the thermal alert and the averaging mode, which were built after the DAC and the comparator were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -223,11 +223,26 @@ The monitor with every row met and the sensor and buffer drawn was read as at a 
      - moderate
      - The fault moved to the drawn comparator's configuration, where it reruns the short band bench (the comparator alone, with its INN on a capacitor of the top plate's measured value).
      - row ``comparator_band``; CI time in the README
+   * - 28
+     - A model noise term of 70.8 uV rms gives 0.31 C rms on a trimmed reading at 20 C, so the 0.5 C agreement with the noiseless chain would be only 1.6 sigma, and a fixed seed flips the result whenever the order of draws changes.
+     - serious
+     - The model's noise term (one Gaussian draw each time the top plate opens) has an amplitude that is zero unless given. The model bench never gives one, and the records take it from the noise bench at tt. A test runs the model with the amplitude at zero against codes taken before the term existed.
+     - rows ``model_agreement``, ``model_codes``, ``model_fit``; tests of the model
+   * - 29
+     - The budgets used the planned slope. At the built 0.29 mV/C single readings sum to 1.86 C at tt, and averaged readings with trim points that carry their own noise to 1.46 C, 0.04 C inside the typical limit.
+     - moderate
+     - The mean is kept to a quarter code (CODE_FINE), and ``make budget`` prints both modes at every corner at the built slope, with quarter-code quantization and the trim points' own noise in averaging mode. At tt the averaged total is 1.13 C against 1.5 C, and the single-reading total 1.84 C.
+     - ``make budget``; model records in averaging mode; datasheet
    * - 30
      - A 0.1 V step from 1.62 V down or from 1.98 V up leaves the supply range. Stepped inwards inside B7 and back inside B3, the conversion still moved by +14, -10, 0, -16 and -12 codes at tt, ss, ff, sf and fs.
      - moderate
      - The supply-step bench steps inwards from each corner's own supply (1.62 to 1.72 V, 1.98 to 1.88 V, 1.8 V both ways) at the corner's own temperature, and the held copy of finding 24 makes the step common-mode.
      - row ``supply_step``
+   * - 31
+     - A reset during conversion 9 of a mean would give a first DONE 7 conversions later that mixes old and new conversions and sets VALID, an accumulator without a reset leaves X on CODE in Icarus, and a policy pulsing START for single readings would never complete 16 conversions.
+     - moderate
+     - Reset and every rising START clear the conversion count, the sum and the alert's two-reading runs, a rising START begins a fresh reading from any cycle, and a begun reading runs all its conversions even if START falls.
+     - row ``logic_bench`` (reset in conversions 9 and 16 of a mean, one-cycle START pulses in both modes, a rising START inside a mean) and ``logic_reset`` (count, sum and the new outputs free of unknowns)
    * - 32
      - A 1 MHz sine of 20 mV on VDD moved the code by up to 6 codes (sf), and by 3 to 4 codes at tt with the copy held. The ripple reached both gates of the pair through their gate-body capacitance, and left the top plate through the DAC's taps but the copy straight to VSS, so it became differential. The gates of the sampling switches added their own share on the bottom plates while sampling.
      - serious

@@ -1,6 +1,6 @@
 # elbtherm
 
-elbtherm is a die-temperature monitor IP for the sky130 analog island of a battery-charger power-management chip. It feeds the charger's thermal policy from 0 to 70 C. A two-transistor CTAT core turns temperature into a voltage, a unity buffer copies it onto a 10-bit binary capacitor DAC, and a StrongARM comparator under SAR logic converts it at 10 kS/s. The code falls as temperature rises and is read after a two-point trim at 0 and 70 C.
+elbtherm is a die-temperature monitor IP for the sky130 analog island of a battery-charger power-management chip. It feeds the charger's thermal policy from 0 to 70 C. A two-transistor CTAT core turns temperature into a voltage, a unity buffer copies it onto a 10-bit binary capacitor DAC, and a StrongARM comparator under SAR logic converts it at 10 kS/s. The code falls as temperature rises and is read after a two-point trim at 0 and 70 C. A thermal alert with a trip code and a hysteresis, and an averaging mode that gives the mean of 16 conversions to a quarter code, are part of the SAR logic.
 
 ```
  VSENS ─┬────────────┐             VDD domain
@@ -9,7 +9,8 @@ elbtherm is a die-temperature monitor IP for the sky130 analog island of a batte
         │ 1 pF       │        (−)◄──┘  1 pF                          VREFN ────►(+) + SR latch      │
  VSS ───┴────────────┘         IBIAS mirror          ▲ sample, sample_top, dac[9:0]   ▲ cmp_clk     │
                                                      └─────── SAR logic (rtl/sar_ctrl.sv) ◄──────────┘
-                                        CLK, START, RST_N ─►           ─► CODE[9:0], DONE, VALID
+                              CLK, START, RST_N, TRIP[9:0], ─►           ─► CODE[9:0], CODE_FINE[1:0],
+                              HYST[3:0], AVERAGE                             DONE, VALID, ALERT
 ```
 
 ## Results
@@ -74,7 +75,7 @@ The monitor's configuration took 17.1 min for its rows and 2.3 min for its fault
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
-signoff/pending, which CI prints, holds the one part of the specification that is not built yet, the thermal alert.
+signoff/pending, which CI prints, is empty: every part of the specification is built and every row is met.
 
 ## Sign-off
 
@@ -92,7 +93,8 @@ On a fresh machine with the EDA tools of the build image, both commands install 
 | `make crossings` | runs the shortest bench of each block at the four crossings outside CI (doc/crossings.md) |
 | `make flow` | takes the SAR logic through the PDK's stock OpenROAD flow into build/flow/ (part of the build) |
 | `make budget` | runs the figure benches at every corner and the mismatch run at tt, and prints the error budget |
-| `make model-records` | fits the model at tt and records its fine temperature sweep and every code's transition in build/model/ |
+| `make model-records` | runs the noise bench at tt, fits the model at tt, and records in build/model/ its fine temperature sweep, every code's transition, and with noise on the alert over a slow ramp and at a constant temperature and the trimmed error in both modes |
+| `make average-reading` | runs one reading of 16 conversions in averaging mode on the transistors at tt and 35 C (benches/averaging.toml, about 35 minutes on one core) |
 
 `.ci/run` installs what it uses and calls `make test`. `make sensor-candidates` repeats the bare-core sweep that chose the sensor devices.
 
@@ -108,9 +110,9 @@ The pins, the conversion sequence, the start-up and reset rules and the trim pro
 | Buffer | design/elbtherm_buffer.sch, layout/elbtherm_buffer.tcl | five-transistor follower: pfet_01v8 input pair in its own well (common centroid), nfet_01v8 mirror, 1:5 tail mirror from IBIAS, 1 pF MIM load; drawn |
 | DAC | design/elbtherm_dac.sch, layout/elbtherm_dac.tcl, layout/elbtherm_cap_unit.tcl | 10-bit binary array of 1.6 um MIM units (6.1 fF) plus a termination unit, each unit a device of its own, bits spread about the array's centre inside a ring of dummies, top plate on a metal4 mesh clear of the bit lines, NMOS switches, break-before-make drivers from kit cells, sampling driver on a filtered supply; drawn |
 | Comparator | design/elbtherm_comparator.sch, layout/elbtherm_comparator.tcl | PMOS-input StrongARM (common-centroid pair in a filtered well of its own) whose reference input holds a copy of the top plate, drawn from the array's unit and held from the end of sampling through B0, tail reset while CLK is low, self-timed tail cut and a NAND latch on OUT; drawn |
-| SAR logic | rtl/sar_ctrl.sv, flow/ | sequencer, synchronisers, floor code, DONE and VALID; run in ngspice through d_cosim with Verilator (rtl/sar_cosim.v), and placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (flow/config.mk) |
-| Model | model/elbtherm.sv | real-number model of the core, buffer, window and converter around the same SAR logic, with its driver model/elbtherm_model_tb.sv |
-| Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads of the routes between blocks; its body, elbtherm_core, has one supply pin for each block so that the power bench can split the power |
+| SAR logic | rtl/sar_ctrl.sv, flow/ | sequencer, synchronisers, floor code, DONE and VALID, the mean of 16 conversions with CODE_FINE, and the thermal alert; run in ngspice through d_cosim with Verilator (rtl/sar_cosim.v), and placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (flow/config.mk) |
+| Model | model/elbtherm.sv | real-number model of the core, buffer, window and converter around the same SAR logic, with a per-conversion noise term whose amplitude is zero unless given, and its drivers model/elbtherm_model_tb.sv and model/elbtherm_records_tb.sv |
+| Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads of the routes between blocks; its body, elbtherm_core, has one supply pin for each block so that the power bench can split the power. Every deck that converts ties TRIP, HYST and AVERAGE through kit tie cells (benches/alert_ties.spice) |
 
 The Makefile netlists each schematic with xschem into build/netlist/, draws the four analog cells with Magic into build/layout/ (`make layout`) and builds the logic model with ngspice's vlnggen into build/cosim/. Each drawn cell is one Magic script that places the kit's device cells and standard cells by loops, with a dummy finger at both ends of every matched row and a ring of dummy units around each capacitor array. The array and the comparator's reference copy place the same MIM unit cell (layout/elbtherm_cap_unit.tcl). Each drawn cell and the whole monitor have a configuration in signoff/: the drawn cells pass DRC in KLayout and Magic, LVS and their own row there, and the models configuration simulates their extracted netlists in every bench.
 
@@ -126,7 +128,7 @@ Window taps and the clock period are in design/params.spice, which every bench i
 
 ## Measurement
 
-The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. The supply-step bench's post (`python3 -m elbtherm.supply_step`) reads the steady, stepped and rippled conversions in their order and fails on any other sequence. The comparator and band benches' post (`python3 -m elbtherm.runtime`) prints their wall time per simulated microsecond. The dac_bits deck reads each bit's capacitance at the top plate by `.ac` and computes the DNL at the major transitions itself. The command benches are elbtherm.model (block runs, the fit, the model in Icarus and the chain at 0, 20, 50 and 70 C), elbtherm.logic (the self-checking testbench benches/sar_logic_tb.sv and the reset test benches/sar_reset_tb.sv in Icarus) and elbtherm.flow (slack at both Liberty views and the router's violations on the routed database), and the power deck's post is elbtherm.power (OpenSTA on the routed netlist). elbtherm.budget prints the error budget. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
+The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. In every run ALERT must follow its rule on the codes captured, with TRIP and HYST read from the run's own pins. TRIP is tied at 800, above every corner's 70 C code, so ALERT must rise with the second reading after the reset at 70 C (row alert_rises) and stay low in every other run. The averaging deck's post (`python3 -m elbtherm.average`) reads the 16 conversions of one mean from the DAC's lines and the comparator's decision in B0 and checks CODE and CODE_FINE against their sum. The supply-step bench's post (`python3 -m elbtherm.supply_step`) reads the steady, stepped and rippled conversions in their order and fails on any other sequence. The comparator and band benches' post (`python3 -m elbtherm.runtime`) prints their wall time per simulated microsecond. The dac_bits deck reads each bit's capacitance at the top plate by `.ac` and computes the DNL at the major transitions itself. The command benches are elbtherm.model (block runs, the fit, the model in Icarus and the chain at 0, 20, 50 and 70 C), elbtherm.logic (the self-checking testbench benches/sar_logic_tb.sv, which covers conversions, the averaging mode and the alert against a reference sequence of its own, and the reset test benches/sar_reset_tb.sv in Icarus) and elbtherm.flow (slack at both Liberty views and the router's violations on the routed database), and the power deck's post is elbtherm.power (OpenSTA on the routed netlist). elbtherm.budget prints the error budget. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
 
 ## Documents
 

@@ -158,19 +158,31 @@ Every unit of the drawn array is a MIM device of its own, so the array's mismatc
 
 ## Error budget
 
-The budget below splits the trimmed-error allowance at each corner. It is printed by `make budget` (elbtherm.budget) at commit 8580b94, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with all four analog blocks extracted. All terms are in C.
+The budget below splits the trimmed-error allowance at each corner for single readings and for readings in averaging mode. It is printed by `make budget` (elbtherm.budget) at commit BUDGETCOMMIT, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with all four analog blocks extracted. All terms are in C.
 
-| Corner | Curvature | Quantization | Settling | Mismatch | Noise, one reading | Total | Allowance | Total, 16 averaged |
+With single readings the reading and both trim points are single conversions.
+
+| Corner | Curvature | Quantization | Settling | Mismatch | Noise | Total | Allowance |
+|---|---|---|---|---|---|---|---|
+| tt | 0.59 | 0.42 | 0.10 | 0.02 | 0.70 | 1.84 | 1.5 |
+| ss | 0.96 | 0.43 | 0.11 | 0.02 | 0.65 | 2.17 | 3.0 |
+| ff | 0.34 | 0.41 | 0.10 | 0.02 | 0.75 | 1.62 | 3.0 |
+| sf | 0.75 | 0.43 | 0.11 | 0.02 | 0.69 | 2.00 | 3.0 |
+| fs | 0.49 | 0.41 | 0.10 | 0.02 | 0.75 | 1.77 | 3.0 |
+
+In averaging mode the reading and both trim points are means of 16 conversions.
+
+| Corner | Curvature | Quantization | Settling | Mismatch | Noise | Trim noise | Total | Allowance |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.59 | 0.42 | 0.10 | 0.02 | 0.70 | 1.84 | 1.5 | 1.31 |
-| ss | 0.96 | 0.43 | 0.11 | 0.02 | 0.65 | 2.17 | 3.0 | 1.68 |
-| ff | 0.34 | 0.41 | 0.10 | 0.02 | 0.75 | 1.62 | 3.0 | 1.06 |
-| sf | 0.75 | 0.43 | 0.11 | 0.02 | 0.69 | 2.00 | 3.0 | 1.49 |
-| fs | 0.49 | 0.41 | 0.10 | 0.02 | 0.75 | 1.77 | 3.0 | 1.21 |
+| tt | 0.59 | 0.10 | 0.10 | 0.02 | 0.18 | 0.14 | 1.13 | 1.5 |
+| ss | 0.96 | 0.11 | 0.11 | 0.02 | 0.16 | 0.13 | 1.49 | 3.0 |
+| ff | 0.34 | 0.10 | 0.10 | 0.02 | 0.19 | 0.15 | 0.90 | 3.0 |
+| sf | 0.75 | 0.11 | 0.11 | 0.02 | 0.17 | 0.13 | 1.29 | 3.0 |
+| fs | 0.49 | 0.10 | 0.10 | 0.02 | 0.19 | 0.14 | 1.05 | 3.0 |
 
-Curvature is the bare core's worst trimmed error plus the buffer's bow at 35 C, taken with both signs adding although the two oppose. Quantization is one code at the corner's resolution, for the reading and both trim points. Settling is a quarter code, the plan's bound for the sampling network from any previous state. The chain's two codes after a reset at 70 C agree within one code at every corner, which is as fine as the chain can show it. Mismatch is 3 sigma of the trimmed error at 35 C over 40 samples at tt. Noise is 3 sigma of one reading.
+Curvature is the bare core's worst trimmed error plus the buffer's bow at 35 C, taken with both signs adding although the two oppose. Quantization is one code at the corner's resolution for single readings, and a quarter code, the step of CODE_FINE, in averaging mode, for the reading and both trim points alike. Settling is a quarter code, the plan's bound for the sampling network from any previous state. The chain's two codes after a reset at 70 C agree within one code at every corner, which is as fine as the chain can show it. Mismatch is 3 sigma of the trimmed error at 35 C over 40 samples at tt. Noise is 3 sigma of the reading, and in averaging mode the trim points carry noise of their own, which reaches a reading at 20 or 50 C with a gain of 0.77 (trim noise).
 
-The noise of one reading is an estimate from `.noise` (noise bench): 68.7 uV rms at tt (0.23 C rms at the corner's slope) and at most 75.8 uV at ff (0.25 C rms), against 70.8 and 80.3 uV with the schematic converter. Averaged over 16 conversions it falls to 0.06 C rms at tt. With single readings the typical total exceeds the 1.5 C allowance because the core's slope is 0.29 mV/C against the 0.42 mV/C that the allowance assumed, so an application that needs 1.5 C at 25 C should average 16 conversions (1.6 ms). The trim points are taken from 16-conversion averages in any case.
+The noise of one conversion is an estimate from `.noise` (noise bench): 68.7 uV rms at tt (0.23 C rms at the corner's slope) and at most 75.8 uV at ff (0.25 C rms), against 70.8 and 80.3 uV with the schematic converter. A mean of 16 conversions carries a quarter of it, 0.06 C rms at tt. With single readings the typical total exceeds the 1.5 C allowance because the core's slope is 0.29 mV/C against the 0.42 mV/C that the allowance assumed. In averaging mode the total is 1.13 C at tt and at most 1.49 C (ss) elsewhere, so an application that needs the typical limit with noise counted must use averaging mode, at 625 readings a second. The locked rows measure single noiseless conversions, which meet the typical limit without noise (0.84 C at tt, chain bench).
 
 ## Power
 

@@ -211,3 +211,11 @@ The drawn comparator trips at -765 uV on its band bench at tt and 1.8 V, and at 
 ## Spacing rules met while drawing the converter
 
 Several first drafts of the DAC and comparator scripts failed DRC on spacing rules that the kit cells and generators do not guard on their own. The DAC's switch gate lines crossed the drivers' metal2 lines in the channel between the switch row and the cell row, so each driver slice now moves right until no rising line meets a gate line, and it moves in whole 0.46 um sites, because smaller steps left gaps between cells that broke the nsdm, psdm and hvtp spacing in KLayout. The series PMOS of the filtered sampling supply sat 0.375 um from the row cells' p-implant (0.38 um needed) and its capacitor 0.055 um from the buf_2's, so both were moved apart (psdm.1). In the comparator the integration nodes' via pads and the dummy ring's metal3 tie to VSS came within 1.34 um of a MIM (capm.11), so the pads moved up and the tie moved to metal4.
+
+## Quadratic front end of the model
+
+With the alert's pins added to the top level, the chain at tt read 595 at 0 C where it had read 596, and model_agreement rose from 0.42 C to 0.72 C, because the model gave 596 and 548 at 0 and 20 C against the chain's 595 and 549 (`make model-records` on the working tree after commit 828facb, extracted). The chain was right. On the model's own window and offset the block runs' vbuf lies at 595.76 codes at 0 C and 549.19 codes at 20 C. The model's quadratic core left residuals of about 30 uV (a quarter code) with alternating signs at 0, 20, 50 and 70 C, because the weak-inversion core bends with a third-order term. The core now has a cubic term (CORE_CUBIC, 2.79 nV/C3 at tt), its fit leaves 2.6 uV, and the model's codes equal the chain's at all four temperatures. The chain's own code at 0 C lies within a quarter code of a transition, where a change of the transient's time steps alone can move it by one.
+
+## Logic power with the alert and averaging
+
+The 14-bit sum, its count, the alert's runs and the registered outputs brought the logic from 33 to 58 flops, and the routed logic's share of the power from 0.43 uW to 0.78 uW (power bench at tt), because every flop without a gated clock takes the clock's power in every cycle. The total of 2.66 uW stays within the 3 uW row. Clock gating of the sum and the alert would save most of the increase but needs a kit clock-gate cell in the RTL, which the cosim and the model do not simulate, so it was not tried.
