@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 PYTHON ?= python3
 
-.PHONY: all netlists layout cosim deps test crossings chain average-reading budget sensor-candidates plots clean
+.PHONY: all netlists layout cosim deps test crossings chain average-reading budget sensor-candidates plots chain-plot clean
 
 all: netlists cosim flow
 
@@ -92,6 +92,10 @@ sensor-candidates: deps
 
 plots: deps netlists
 	$(PYTHON) tools/plot_sensor.py build/plot_sensor
+
+# the chain's trimmed error at the five corners from the codes of the last `make test`
+chain-plot: deps
+	$(PYTHON) tools/plot_chain.py build/signoff/elbtherm/spec/chain doc/chain_trim_error.png
 
 clean:
 	rm -rf build

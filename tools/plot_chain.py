@@ -61,7 +61,7 @@ def main(argv):
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("trimmed error (C)")
     axes.set_title("extracted chain, trimmed at its own 0 and 70 C codes (x: 35 C at 1.62 and 1.98 V)", fontsize=8)
-    axes.legend(fontsize=7, ncol=5, loc="upper left")
+    axes.legend(fontsize=7, ncol=5, loc="lower right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(argv[1])

@@ -15,14 +15,14 @@ elbtherm is a die-temperature monitor IP for the sky130 analog island of a batte
 
 ## Results
 
-All four analog blocks are drawn, and every row below simulates their extracted netlists together ("extracted" in the table): the sensor, the buffer, the DAC and the comparator, with the kit's standard cells at the logic interface and the SAR logic through d_cosim. Every figure comes from the run of `.ci/run` on a clean clone of commit fc875a0 that ended SIGNOFF PASS for all five configurations in signoff/ (elbtherm, elbtherm_sensor, elbtherm_buffer, elbtherm_dac and elbtherm_comparator), in 23 min 45 s on 8 cores. The datasheet (doc/datasheet.md) gives the figures at each corner.
+All four analog blocks are drawn, and every row below simulates their extracted netlists together ("extracted" in the table): the sensor, the buffer, the DAC and the comparator, with the kit's standard cells at the logic interface and the SAR logic through d_cosim. Every figure comes from the run of `.ci/run` on a clean clone of commit 283328b that ended SIGNOFF PASS for all five configurations in signoff/ (elbtherm, elbtherm_sensor, elbtherm_buffer, elbtherm_dac and elbtherm_comparator), in 24 min 52 s on 8 cores. The datasheet (doc/datasheet.md) gives the figures at each corner.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| converts_typical, converts | code falls over 4 steps | falls over all 4 steps at every corner (tt: 596, 549, 513, 477, 429 from 0 to 70 C) | extracted | chain bench at each corner |
-| trim_error_typical | 1.5 C at tt | 0.63 C (the 35 C reading at 1.62 V) | extracted | chain bench at tt |
-| trim_error | 3.0 C | 1.25 C (fs, the 35 C reading at 1.98 V), 0.65 C (ss), 0.63 C (tt), 0.61 C (ff), 0.44 C (sf) | extracted | chain bench at each corner |
-| trim_error_stretch, trim_error_typical_stretch | 2.0 C, 1.0 C at tt | met, 1.25 C and 0.63 C | extracted | chain bench |
+| converts_typical, converts | code falls over 4 steps | falls over all 4 steps at every corner (tt: 595, 549, 513, 477, 429 from 0 to 70 C) | extracted | chain bench at each corner |
+| trim_error_typical | 1.5 C at tt | 0.84 C (the 35 C reading at 1.62 V) | extracted | chain bench at tt |
+| trim_error | 3.0 C | 1.25 C (fs, the 35 C reading at 1.98 V), 0.84 C (tt), 0.65 C (ss), 0.61 C (ff), 0.44 C (sf) | extracted | chain bench at each corner |
+| trim_error_stretch, trim_error_typical_stretch | 2.0 C, 1.0 C at tt | met, 1.25 C and 0.84 C | extracted | chain bench |
 | resolution | 0.5 C per code | 0.438 C per code (sf) | extracted | chain bench at each corner |
 | output_sigma | 4 mV | 1.07 mV | extracted | spread bench, 40 seeds at tt |
 | trim_error_mismatch | 1.5 C, 3 sigma | -0.29 C | extracted | spread bench, 40 seeds at tt |
@@ -31,12 +31,13 @@ All four analog blocks are drawn, and every row below simulates their extracted 
 | startup | 2000 us | 1072 us (ss, 0 C) | extracted | startup bench, both supply orders |
 | comparator_decision (own row) | 0.25 LSB | 0.12 LSB at every corner and supply | extracted | comparator bench on 1.62, 1.8 and 1.98 V |
 | supply_step (own row) | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | extracted | supply_step bench at each corner |
-| power | 3 uW | 2.30 uW at tt, 25 C: analog 1.88 (buffer with IBIAS 1.35, comparator with its reference copy 0.48, DAC 0.028, interface buffers 0.016, sensor 0.003), routed logic 0.43 | extracted, routed logic | power bench at tt |
-| model_agreement | 0.5 C at tt | 0.42 C (one code at 20 C) | model against extracted | model bench at tt |
-| model_codes, model_fit (own rows) | 1 code, 61 uV | 1 code, 34 uV | model against extracted | model bench at tt |
-| logic_bench, logic_codes | 0 failures, 1024 codes | 0, 1024 | model and RTL | logic bench (Icarus) |
+| alert_rises (own row) | ALERT rises | rises with the second reading after the reset at 70 C at every corner, and stays low in every other run | extracted | chain bench at each corner, TRIP 800, HYST 4 |
+| power | 3 uW | 2.66 uW at tt, 25 C: analog 1.88 (buffer with IBIAS 1.35, comparator with its reference copy 0.48, DAC 0.028, interface buffers 0.017, sensor 0.003), routed logic 0.78 | extracted, routed logic | power bench at tt |
+| model_agreement | 0.5 C at tt | 0 C (equal codes at 0, 20, 50 and 70 C) | model against extracted | model bench at tt |
+| model_codes, model_fit (own rows) | 1 code, 61 uV | 0 codes, 4.0 uV | model against extracted | model bench at tt |
+| logic_bench, logic_codes | 0 failures, 1024 codes | 0, 1024, with the alert at every HYST and the averaging mode | model and RTL | logic bench (Icarus) |
 | logic_reset | 0 unknowns | 0 | RTL | logic bench (Icarus) |
-| logic_setup_slack, logic_hold_slack | 0 ns | 1165.5 ns (ss), 0.17 ns (ff) | routed logic | flow bench, ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate |
+| logic_setup_slack, logic_hold_slack | 0 ns | 1156.7 ns (ss), 0.19 ns (ff) | routed logic | flow bench, ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate |
 | logic_route | 0 | 0 | routed logic | flow bench |
 | startup of the drawn sensor | 2000 us | 1025 us (ss, 0 C); cell 5653 um2 | extracted | sensor_startup bench, signoff/elbtherm_sensor.toml |
 | stability of the drawn buffer | 60 deg | 73.3 deg; cell 2630 um2 | extracted | buffer_loop bench, signoff/elbtherm_buffer.toml |
@@ -45,33 +46,33 @@ All four analog blocks are drawn, and every row below simulates their extracted 
 
 The supply_step row converts at the corner's own temperature and supply, then with VDD stepped by 0.1 V inwards inside B7 and back inside B3 (1.62 to 1.72 V, 1.98 to 1.88 V, 1.8 V both ways), then twice with a 1 MHz sine of 20 mV on VDD, and takes the largest difference from the steady code. The stepped conversions moved by at most one code and the rippled ones by 0 or -1.
 
-Six planted faults are caught in the same run: the comparator's latch reset on the wrong clock phase in schematic and layout alike (comparator_band, 8192 LSB), the sensor's lower device with half its fingers in schematic and layout alike (window_top, 3.4 % at fs), two faults of the SAR logic, a bit kept on the wrong comparator sense and one sampling cycle in place of two (logic_bench, 1299 and 5204 failures), one input unit of the buffer's pair left off its line in the layout (LVS of the buffer), and one unit of bit 8 wired to bit 7's line in the array script (LVS of the DAC).
+Seven planted faults are caught in the same run: the comparator's latch reset on the wrong clock phase in schematic and layout alike (comparator_band, 8192 LSB), the sensor's lower device with half its fingers in schematic and layout alike (window_top, 3.4 % at fs), three faults of the SAR logic, a bit kept on the wrong comparator sense, one sampling cycle in place of two and the alert released at TRIP - HYST in place of TRIP + HYST (logic_bench, 2222, 9408 and 191 failures), one input unit of the buffer's pair left off its line in the layout (LVS of the buffer), and one unit of bit 8 wired to bit 7's line in the array script (LVS of the DAC).
 
-The bare core falls by 0.287 mV/C at tt and 0.276 mV/C at ss, and bows after its own trim by 0.46 C at tt and 0.83 C at ss (sensor bench, extracted, `make test`). Its lower device stays at 24 /V of gm/ID or more and its upper one at 16.5 /V or more. The reading moves by 1.40 (ff) to 1.56 C (ss) for each millivolt of VSENS, and by 0.73 (fs) to 1.00 C (sf) when the whole ladder drifts by 0.1 % (sensor bench). One reading carries an estimated 68.7 uV of noise at tt (0.23 C rms at the corner's slope) and up to 75.8 uV at ff (noise bench, estimates from `.noise`). The error budget at every corner, the model's long records and the plots are in the datasheet.
+The bare core falls by 0.287 mV/C at tt and 0.276 mV/C at ss, and bows after its own trim by 0.46 C at tt and 0.83 C at ss (sensor bench, extracted, `make test`). Its lower device stays at 24 /V of gm/ID or more and its upper one at 16.5 /V or more. The reading moves by 1.40 (ff) to 1.56 C (ss) for each millivolt of VSENS, and by 0.73 (fs) to 1.00 C (sf) when the whole ladder drifts by 0.1 % (sensor bench). One reading carries an estimated 68.7 uV of noise at tt (0.23 C rms at the corner's slope) and up to 75.8 uV at ff (noise bench, estimates from `.noise`). With that noise the single-reading budget at tt is 1.84 C against the typical 1.5 C, and the averaging mode's 1.13 C (`make budget` at commit 283328b), so the typical limit with noise counted holds in averaging mode. With noise on, the model's ALERT changed twice over a slow ramp and once in a long run at the trip in both modes, with HYST at 4 codes (`make model-records` at commit 283328b). The error budget of both modes at every corner, the model's long records and the plots are in the datasheet.
 
 ### Run time
 
-The test command builds everything (1.5 min), runs pytest and the sensor and noise benches at every corner (2.9 min), then the five configurations side by side (19.4 min), 23 min 45 s in all. The table gives each bench's longest single run and the span from its first run's start to its last run's end in that CI run, while the other benches shared the 8 cores.
+The test command builds everything (2.4 min, of which the logic's flow takes 2 min), runs pytest and the sensor and noise benches at the five corners side by side (0.9 min), then the five configurations side by side (21.6 min), 24 min 52 s in all. The table gives each bench's longest single run and the span from its first run's start to its last run's end in that CI run, while the other benches shared the 8 cores.
 
 | Configuration | Bench | Runs | Longest run | Span |
 |---|---|---|---|---|
-| elbtherm | chain | 5 | 9.8 min (fs) | 9.8 min |
-| elbtherm | comparator | 15 | 2.9 min | 8.8 min |
-| elbtherm | supply_step | 5 | 5.1 min (tt) | 5.1 min |
-| elbtherm | model | 1 | 4.3 min | 4.3 min |
-| elbtherm | window | 200 | 0.1 min | 3.3 min |
-| elbtherm | power | 1 | 2.0 min | 2.0 min |
-| elbtherm | startup | 10 | 0.4 min | 1.0 min |
-| elbtherm | spread | 40 | 0.1 min | 0.7 min |
+| elbtherm | chain | 5 | 12.2 min (ss) | 12.2 min |
+| elbtherm | supply_step | 5 | 7.5 min (tt) | 11.1 min |
+| elbtherm | comparator | 15 | 2.8 min | 6.8 min |
+| elbtherm | model | 1 | 6.0 min | 6.0 min |
+| elbtherm | power | 1 | 3.2 min | 3.2 min |
+| elbtherm | window | 200 | 0.1 min | 3.1 min |
+| elbtherm | startup | 10 | 0.3 min | 1.0 min |
+| elbtherm | spread | 40 | 0.1 min | 0.8 min |
 | elbtherm | loop | 10 | 0.1 min | 0.2 min |
 | elbtherm | logic, flow | 1 each | under 0.1 min | |
-| elbtherm | four faults | | | 2.3 min |
-| elbtherm_comparator | comparator_band | 15 | 1.0 min | 1.5 min, and 2.8 min for its fault |
-| elbtherm_dac | dac_bits | 40 | 0.1 min | 0.4 min |
+| elbtherm | four faults | | | 2.5 min |
+| elbtherm_comparator | comparator_band | 15 | 1.2 min | 1.8 min, and its fault after it |
+| elbtherm_dac | dac_bits | 40 | 0.2 min | 0.4 min |
 | elbtherm_sensor | sensor_startup | 10 | 0.1 min | 0.1 min |
-| elbtherm_buffer | buffer_loop | 10 | under 0.1 min | 0.1 min |
+| elbtherm_buffer | buffer_loop | 10 | 0.1 min | 0.1 min |
 
-The monitor's configuration took 17.1 min for its rows and 2.3 min for its faults. DRC, LVS and extraction of each drawn cell take under 30 s. An earlier run on commit 2573bbb, before the noise bench's fix, took 26 min 6 s and gave the same figure for every row. A run on commit 8816550, whose changes after fc875a0 are documentation and the crossings configuration, gave the same figures in 27 min 4 s.
+The monitor's configuration took 19.1 min for its rows and 2.5 min for its faults. Its own rows (supply_step, comparator_decision, the model's and alert_rises) start after the locked rows, in the order of signoff/elbtherm.toml, so the supply-step bench, the longest of them, is listed first. DRC, LVS and extraction of each drawn cell take under 30 s. A run on commit a4a29a5, with the same circuits and benches but the figure benches one corner after another and the supply-step row last, gave the same figure for every row in 28 min 30 s while one more simulation ran beside it.
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
@@ -94,9 +95,9 @@ On a fresh machine with the EDA tools of the build image, both commands install 
 | `make flow` | takes the SAR logic through the PDK's stock OpenROAD flow into build/flow/ (part of the build) |
 | `make budget` | runs the figure benches at every corner and the mismatch run at tt, and prints the error budget |
 | `make model-records` | runs the noise bench at tt, fits the model at tt, and records in build/model/ its fine temperature sweep, every code's transition, and with noise on the alert over a slow ramp and at a constant temperature and the trimmed error in both modes |
-| `make average-reading` | runs one reading of 16 conversions in averaging mode on the transistors at tt and 35 C (benches/averaging.toml, about 35 minutes on one core) |
+| `make average-reading` | runs one reading of 16 conversions in averaging mode on the transistors at tt and 35 C (benches/averaging.toml, about 15 minutes on one core) |
 
-`.ci/run` installs what it uses and calls `make test`. `make sensor-candidates` repeats the bare-core sweep that chose the sensor devices.
+`make chain-plot` draws doc/chain_trim_error.png and prints its table from the chain codes of the last `make test`. `.ci/run` installs what it uses and calls `make test`. `make sensor-candidates` repeats the bare-core sweep that chose the sensor devices.
 
 ## Interface
 

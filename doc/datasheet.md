@@ -46,7 +46,7 @@ A conversion takes 12 CLK cycles (100 us at 120 kHz), so back-to-back conversion
 |---|---|
 | S1, S2 | sample and sample_top are high. Every bottom plate is on vbuf and the top plate is on VREFN. Both fall on the rising edge that ends S2, where the DAC's drivers open the top plate first, then release the bottom plates, then close the reference switches. |
 | B9 to B0 | on the rising edge the trial bit goes to VREFP with the bits already decided, cmp_clk is high in the second half of the cycle, and on the next rising edge the bit is kept when the top plate lies below VREFN, that is when vbuf lies above the trial level. |
-| end | on the rising edge after B0, CODE and DONE update, VALID is set, and S1 of the next conversion begins if START is high. |
+| end | on the rising edge after B0, CODE and DONE update and VALID is set (in averaging mode after the 16th conversion of a reading only), and S1 of the next conversion begins if START is high or a reading is under way. |
 
 The code is floor(1024 (vbuf - VREFN)/(VREFP - VREFN)), limited to 0 to 1023. START passes two flops, so S1 of the first conversion begins on the third rising CLK edge after START rises, wherever in the cycle START rose, and DONE rises on the fifteenth. After reset the same holds from the rise of RST_N. In idle and in reset the array tracks vbuf, so the first conversion after a reset, even one that cut a conversion short, is as good as the next.
 
@@ -64,7 +64,7 @@ A rising edge of START begins a fresh reading, from idle or from any cycle of a 
 
 ## Thermal alert
 
-ALERT compares each reading's CODE with TRIP and with TRIP + HYST. The sum is formed with one more bit, so it never wraps.
+ALERT compares each reading's CODE with TRIP and with TRIP + HYST. TRIP + HYST is formed with one more bit, so it never wraps.
 
 | Condition at the end of a reading | Effect |
 |---|---|
@@ -76,7 +76,7 @@ ALERT changes only on the rising CLK edge on which DONE rises, so it can be read
 
 For a trip temperature T the trip code is TRIP = floor(c0 - T (c0 - c70)/70) from the trim codes c0 and c70 below. One code is 0.41 to 0.44 C over the corners, so HYST = 4 gives about 1.7 C of hysteresis. With one reading's noise of 0.23 C rms at tt, a hysteresis of 4 codes keeps ALERT free of chatter at a constant temperature at the trip (model records below).
 
-TRIP, HYST and AVERAGE have no synchroniser. The logic reads TRIP and HYST on the rising CLK edge that ends a reading and AVERAGE on the edge that begins one, so each must be steady for a CLK cycle on either side of those edges. They can be changed while START is low or in the cycles between two DONE pulses other than the last one before DONE.
+TRIP, HYST and AVERAGE have no synchroniser. The logic reads TRIP and HYST on the rising CLK edge that ends a reading and AVERAGE on the edge that begins one, so each must be steady for one CLK cycle on either side of those edges. They are safely changed in the cycle that follows the DONE pulse, or at any time while START is low and no reading is under way.
 
 ## Start-up and reset
 
@@ -92,21 +92,35 @@ The trim removes the gain and offset of the core, the buffer, the DAC and the co
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit fc875a0, which ended SIGNOFF PASS for all five configurations in 23 min 45 s on 8 cores. The sensor, the buffer, the DAC and the comparator are all simulated from their extracted layouts ("extracted" below). Chain figures are single noiseless conversions.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 283328b, which ended SIGNOFF PASS for all five configurations in 24 min 52 s on 8 cores. The sensor, the buffer, the DAC and the comparator are all simulated from their extracted layouts ("extracted" below). Chain figures are single noiseless conversions.
 
 | Corner | Process, VDD, temperature | Codes at 0, 20, 35, 50, 70 C | Trimmed error | Resolution | Window top, bottom (3 sigma) |
 |---|---|---|---|---|---|
-| tt | tt, 1.8 V, 25 C | 596, 549, 513, 477, 429 | 0.63 C | 0.419 C/code | 39.6 %, 38.9 % |
+| tt | tt, 1.8 V, 25 C | 595, 549, 513, 477, 429 | 0.84 C | 0.422 C/code | 39.6 %, 38.9 % |
 | ss | ss, 1.62 V, 0 C, high R and C | 631, 586, 552, 517, 470 | 0.65 C | 0.435 C/code | 36.2 %, 42.9 % |
-| ff | ff, 1.98 V, 70 C, low R and C | 557, 509, 472, 434, 386 | 0.61 C | 0.409 C/code | 43.1 %, 34.9 % |
-| sf | sf, 1.62 V, 0 C | 332, 286, 252, 217, 172 | 0.44 C | 0.438 C/code | 65.3 %, 13.9 % |
+| ff | ff, 1.98 V, 70 C, low R and C | 557, 509, 472, 435, 386 | 0.61 C | 0.409 C/code | 43.1 %, 34.9 % |
+| sf | sf, 1.62 V, 0 C | 332, 287, 252, 217, 172 | 0.44 C | 0.438 C/code | 65.3 %, 13.9 % |
 | fs | fs, 1.62 V, 70 C | 861, 814, 777, 741, 693 | 1.25 C | 0.417 C/code | 13.6 %, 64.5 % |
 
-The trimmed error is the worst of the readings at 20, 35 and 50 C and of 35 C on 1.62 V and 1.98 V, against the trim at the corner's own supply (chain bench). At fs the worst is the 35 C reading at 1.98 V (774 against 777 at 1.62 V), the drawn comparator's trip moving with the supply. The window margins are 3 sigma of 40 mismatch samples at 0 and 70 C (window bench). The corner names the process, supply and temperature at which the other benches run. The chain and window benches sweep temperature themselves.
+The trimmed error is the worst of the readings at 20, 35 and 50 C and of 35 C on 1.62 V and 1.98 V, against the trim at the corner's own supply (chain bench). At tt the worst is the 35 C reading at 1.62 V (514 against 513 at 1.8 V), and at fs the 35 C reading at 1.98 V (774 against 777 at 1.62 V), the drawn comparator's trip moving with the supply. The window margins are 3 sigma of 40 mismatch samples at 0 and 70 C (window bench). The corner names the process, supply and temperature at which the other benches run. The chain and window benches sweep temperature themselves.
+
+| Corner | 0 C | 20 C | 35 C | 50 C | 70 C | 35 C, 1.62 V | 35 C, 1.98 V |
+|---|---|---|---|---|---|---|---|
+| tt | 0.00 | -0.60 | -0.42 | -0.24 | 0.00 | -0.84 | 0.00 |
+| ss | 0.00 | -0.43 | -0.65 | -0.43 | 0.00 | -0.65 | -0.65 |
+| ff | 0.00 | -0.35 | -0.20 | -0.06 | 0.00 | -0.61 | -0.20 |
+| sf | 0.00 | -0.31 | 0.00 | +0.31 | 0.00 | 0.00 | +0.44 |
+| fs | 0.00 | -0.42 | 0.00 | 0.00 | 0.00 | 0.00 | +1.25 |
+
+The table gives each reading's trimmed error in C, and the plot shows the same. At ss, sf and fs the corner's own supply is 1.62 V, so the 1.62 V column repeats the 35 C reading.
+
+![trimmed error of the extracted chain at the five corners](chain_trim_error.png)
+
+The plot and the table are made by `make chain-plot` (tools/plot_chain.py) from the chain bench's post logs of that CI run (build/signoff/elbtherm/spec/chain).
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| trimmed error, typical | 1.5 C | 0.63 C | chain bench at tt, extracted |
+| trimmed error, typical | 1.5 C | 0.84 C | chain bench at tt, extracted |
 | trimmed error, every corner | 3.0 C | 1.25 C (fs) | chain bench, extracted |
 | resolution | 0.5 C/code | 0.438 C/code (sf) | chain bench, extracted |
 | output sigma at 25 C before trim | 4 mV | 1.07 mV | spread bench, 40 samples at tt, extracted |
@@ -115,10 +129,13 @@ The trimmed error is the worst of the readings at 20, 35 and 50 C and of 35 C on
 | start-up to 0.1 mV | 2000 us | 1072 us (ss, 0 C) | startup bench, both supply orders, extracted |
 | comparator decisions | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator bench, extracted |
 | supply step and ripple during a conversion | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | supply-step bench, extracted |
+| ALERT on the second hot reading after a reset | rises | rises at every corner, and stays low in every run of one reading | chain bench, extracted, TRIP 800 and HYST 4 |
 | DAC linearity at codes 128, 256, 512, 768 | 0.5 LSB, every seed | 0.39 LSB | dac_bits bench, 40 samples at tt, extracted DAC |
 | comparator band, comparator alone | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator_band bench, extracted comparator |
-| total power | 3 uW | 2.30 uW | power bench at tt, extracted, with the routed logic |
-| model against transistors | 0.5 C | 0.42 C (one code at 20 C) | model bench at tt |
+| total power | 3 uW | 2.66 uW | power bench at tt, extracted, with the routed logic |
+| model against transistors | 0.5 C | 0 C (equal codes at 0, 20, 50 and 70 C) | model bench at tt |
+
+One reading in averaging mode ran on the transistors at tt and 35 C (`make average-reading` with the files of commit 283328b, benches/averaging.toml, extracted, 14.6 min on one core). Its 16 conversions, read from the DAC's lines and the comparator's decision in B0, all gave 513, the chain's single conversion at 35 C, and CODE and CODE_FINE gave 513.00 on the 195th rising CLK edge. The transient carries no noise, so the conversions of one mean agree.
 
 The bare core falls by 0.276 (ss) to 0.296 (ff) mV/C, sits between 0.092 V (sf, 70 C) and 0.176 V (fs, 0 C), and bows by 0.46 C at tt and 0.83 C at ss after its own trim (sensor bench, extracted). The buffer adds an opposite bow of 0.07 to 0.31 C. The drawn sensor is 5653 um2, the buffer 2630 um2, the DAC 22137 um2 and the comparator 21204 um2.
 
@@ -145,7 +162,7 @@ VDD does not reach the reading. The reference copy is held from the end of sampl
 | Corner | Steady code | Step in and back | 20 mV ripple at 1 MHz |
 |---|---|---|---|
 | tt | 537 | 0 (1.8 to 1.9 V), 0 (1.8 to 1.7 V) | -1, -1 |
-| ss | 631 | -1 (1.62 to 1.72 V) | -1, -1 |
+| ss | 631 | -1 (1.62 to 1.72 V) | 0, -1 |
 | ff | 386 | 0 (1.98 to 1.88 V) | 0, 0 |
 | sf | 332 | 0 (1.62 to 1.72 V) | -1, 0 |
 | fs | 693 | 0 (1.62 to 1.72 V) | -1, -1 |
@@ -158,7 +175,7 @@ Every unit of the drawn array is a MIM device of its own, so the array's mismatc
 
 ## Error budget
 
-The budget below splits the trimmed-error allowance at each corner for single readings and for readings in averaging mode. It is printed by `make budget` (elbtherm.budget) at commit BUDGETCOMMIT, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with all four analog blocks extracted. All terms are in C.
+The budget below splits the trimmed-error allowance at each corner for single readings and for readings in averaging mode. It is printed by `make budget` (elbtherm.budget) at commit 283328b, from the sensor, noise and window benches at the nominal sample of every corner and the spread bench over 40 samples at tt, with all four analog blocks extracted. All terms are in C.
 
 With single readings the reading and both trim points are single conversions.
 
@@ -186,19 +203,19 @@ The noise of one conversion is an estimate from `.noise` (noise bench): 68.7 uV 
 
 ## Power
 
-At tt, 25 C, 1.8 V and 10 kS/s in back-to-back conversion the monitor takes 2.30 uW (power bench, all four analog blocks extracted).
+At tt, 25 C, 1.8 V and 10 kS/s in back-to-back conversion the monitor takes 2.66 uW (power bench, all four analog blocks extracted).
 
 | Part | Power |
 |---|---|
 | buffer with its IBIAS mirror | 1.347 uW |
-| comparator with its reference copy | 0.481 uW |
+| comparator with its reference copy | 0.483 uW |
 | DAC and tap charge | 0.028 uW |
-| interface buffers at the logic | 0.016 uW |
+| interface buffers at the logic | 0.017 uW |
 | sensor, from VSENS | 0.003 uW |
-| SAR logic, routed | 0.429 uW (internal 0.313, switching 0.115, leakage 0.001) |
-| total | 2.30 uW |
+| SAR logic, routed | 0.781 uW (internal 0.571, switching 0.207, leakage 0.002) |
+| total | 2.66 uW |
 
-The logic's share is OpenSTA's report on the routed netlist with the typical Liberty (tt, 25 C, 1.80 V) and the flow's extracted parasitics, with the activity of five back-to-back conversions at 120 kHz simulated in Icarus on the routed netlist with the PDK's cell models.
+The logic's share is OpenSTA's report on the routed netlist with the typical Liberty (tt, 25 C, 1.80 V) and the flow's extracted parasitics, with the activity of five back-to-back conversions at 120 kHz simulated in Icarus on the routed netlist with the PDK's cell models, TRIP at 500 and HYST at 4 so that ALERT switches. In averaging mode, over five whole means, the logic takes 0.776 uW (logic_average_uw), so the total is the same in both modes.
 
 ## SAR logic
 
@@ -206,42 +223,61 @@ rtl/sar_ctrl.sv is synthesised to sky130_fd_sc_hd and placed and routed by the P
 
 | Figure | Limit | Value |
 |---|---|---|
-| cells after synthesis | | 136, of which 33 flops |
-| placed area | | 1813 um2 in a die of 62.8 um square |
-| worst setup slack | 0 ns | 1165.5 ns (ss) |
-| worst hold slack | 0 ns | 0.17 ns (ff) |
+| cells after synthesis | | 440, of which 58 flops (3570 um2) |
+| cells after routing | | 504, with 57 repair and 16 clock buffers and inverters, besides taps and fill |
+| placed area | | 4499 um2 in a die of 98.5 um square |
+| worst setup slack | 0 ns | 1156.7 ns (ss) |
+| worst hold slack | 0 ns | 0.19 ns (ff) |
 | violations left by the router | 0 | 0 |
 
-The cmp input is constrained to settle within 3 us of the falling CLK edge that raises cmp_clk. The figures come from the flow bench of the same CI run on the routed database.
+The cmp input is constrained to settle within 3 us of the falling CLK edge that raises cmp_clk. TRIP, HYST and AVERAGE are not timed (false paths), because they are settings that must be steady around the edges that read them (Thermal alert). The figures come from the flow bench of the same CI run on the routed database.
 
 ## Model
 
 model/elbtherm.sv is a real-number SystemVerilog model of the monitor, driven by the SAR logic itself. Its front end is
 
-    vctat = CORE_LEVEL + CORE_SLOPE (T - 35 C) + CORE_CURVATURE (T - 35 C)^2
+    vctat = CORE_LEVEL + CORE_SLOPE (T - 35 C) + CORE_CURVATURE (T - 35 C)^2 + CORE_CUBIC (T - 35 C)^3
     vbuf  = CORE_LEVEL + BUFFER_OFFSET + BUFFER_GAIN (vctat - CORE_LEVEL) + BUFFER_CURVATURE (vctat - CORE_LEVEL)^2
 
-and its converter holds vbuf when sample_top falls and keeps a bit when the held value lies more than COMPARATOR_OFFSET above the trial level VREFN + (VREFP - VREFN) d/1024. The model bench fits the parameters at the corner in hand from operating points of the extracted sensor and buffer at 0 to 70 C and from the trip levels of one trial code at 0 and 70 C on the whole converter path, and runs the transistor chain at 0, 20, 50 and 70 C beside the model.
+and its converter holds vbuf + n when sample_top falls and keeps a bit when the held value lies more than COMPARATOR_OFFSET above the trial level VREFN + (VREFP - VREFN) d/1024. The noise n is one Gaussian draw per conversion with an rms of NOISE_RMS from the seed NOISE_SEED, and it is exactly zero when NOISE_RMS is zero, which is the default. The model bench fits the parameters at the corner in hand from operating points of the extracted sensor and buffer at 0 to 70 C and from the trip levels of one trial code at 0 and 70 C on the whole converter path, and runs the transistor chain at 0, 20, 50 and 70 C beside the model. It never sets NOISE_RMS, because one noisy draw at 0.23 C rms would take half of the 0.5 C agreement limit.
 
 | Parameter | Value at tt |
 |---|---|
 | CORE_LEVEL | 133.79 mV |
-| CORE_SLOPE | -287.6 uV/C |
+| CORE_SLOPE | -290.2 uV/C |
 | CORE_CURVATURE | -92.1 nV/C2 |
+| CORE_CUBIC | 2.79 nV/C3 |
 | BUFFER_OFFSET | 3.38 mV |
 | BUFFER_GAIN | 1.022 |
-| BUFFER_CURVATURE | 0.378 /V |
+| BUFFER_CURVATURE | 0.372 /V |
 | VREFN | 75.1 mV |
 | VREFP, effective | 201.51 mV |
 | COMPARATOR_OFFSET, effective | -1297 uV |
 
-VREFP and COMPARATOR_OFFSET are the converter's effective window and offset, not the tap and the comparator alone. The trips lie 486 uV (0 C) and 717 uV (70 C) below the nominal trial levels, mostly the drawn comparator's own offset, and the array's fringe and termination unit scale the trial levels, so both land in these two parameters. The model's vbuf lies within 34 uV of the block runs, and its codes equal the chain's at 0, 50 and 70 C and differ by one at 20 C (548 against 549), which is the 0.42 C of the agreement row.
+VREFP and COMPARATOR_OFFSET are the converter's effective window and offset, not the tap and the comparator alone. The trips lie 486 uV (0 C) and 717 uV (70 C) below the nominal trial levels, mostly the drawn comparator's own offset, and the array's fringe and termination unit scale the trial levels, so both land in these two parameters. The core's cubic term is small but not negligible, because without it a quadratic leaves about 30 uV (a quarter code) at the trim points. The model's vbuf lies within 4 uV of the block runs, and its codes equal the chain's at 0, 20, 50 and 70 C (595, 549, 477 and 429), so the agreement row reads 0 C.
 
-The long records are taken on the model (`make model-records`, at commit 23591eb, tt parameters). Over 0 to 70 C in 0.1 C steps the model's trimmed error is at most -0.47 C (at 42.3 C) and 0.23 C rms, which is curvature and quantization alone. Its converter has all 1023 transitions with no missing code (vbuf steps of 1/64 code), DNL and INL below 1e-5 LSB, as an ideal array and one offset give.
+The long records are taken on the model (`make model-records` at commit 283328b, tt parameters). Without noise, over 0 to 70 C in 0.1 C steps, the model's trimmed error is at most -0.67 C (at 22.6 C) and 0.33 C rms, which is curvature and quantization of the reading and of both trim points alone. Its converter has all 1023 transitions with no missing code (vbuf steps of 1/64 code), DNL and INL below 1e-5 LSB, as an ideal array and one offset give.
+
+With noise the records use 68.7 uV rms per conversion (0.56 LSB), the noise bench's estimate at tt, and fixed seeds. TRIP is the model's noiseless code at 45 C (489), which it reaches at 44.70 C, and HYST is 4 codes, so the noiseless release lies at 43.04 C.
+
+| Record, with noise | Single readings | Averaging mode |
+|---|---|---|
+| ramp 0 to 70 C and back at 0.01 C a reading: ALERT rose at | 44.57 C | 44.53 C |
+| ALERT fell at | 43.14 C | 42.85 C |
+| ALERT changes over the ramp | 2 | 2 |
+| constant temperature at the trip, readings | 100000 at 44.70 C | 20000 at 44.49 C |
+| share of those readings at or below TRIP | 0.50 | 0.42 |
+| ALERT changes at constant temperature | 1 (set once) | 1 (set once) |
+| trimmed error 0 to 70 C in 0.1 C steps, trimmed at the mode's own noisy readings at 0 and 70 C, worst | 1.20 C (67.1 C) | -0.47 C (30.0 C) |
+| the same, rms | 0.38 C | 0.18 C |
+
+The constant-temperature runs sit where the noise makes a reading hot about half the time, the worst case for chatter, and ALERT was set once and never cleared in either mode. The averaged run sits half a code colder than the single one, because the mean's CODE is truncated, so a mean counts as hot whenever it lies below TRIP + 1. On the ramp, averaging mode set ALERT 0.04 C and cleared it 0.29 C colder than single readings.
+
+![ALERT of the model over a slow ramp with noise](model_alert_ramp.png)
 
 ![trimmed error of the model from 0 to 70 C](model_trim_error.png)
 
-The plot is made by `make model-records` (tools/plot_model.py).
+The plots are made by `make model-records` (tools/plot_alert_ramp.py and tools/plot_model.py).
 
 ## Layout
 
@@ -264,4 +300,4 @@ Each analog block is drawn by one Magic script and passes DRC in KLayout and Mag
 
 ## Limitations
 
-The drawn comparator trips 0.6 to 2.1 mV below its schematic at tt, ff, sf and fs (comparator_band bench: -765 uV at tt, -2.1 mV at ff), and its trip moves by about 0.3 mV over the supply range at fs. The trim removes a constant offset and its linear drift, and the supply-step row holds, but the 35 C reading at fs on 1.98 V lies 3 codes from the one on 1.62 V. The DAC's low bits are about 0.2 LSB heavy from the top plate's fringe. The core's bow (0.46 C at tt, 0.83 C at ss), its level (0.092 V at sf and 70 C) and the upper device's gm/ID (16.5 /V at 70 C, ff) miss the plan's targets of 0.3 C, 1.0 C, 0.15 V and 20 /V. The follower settled a 200 mV step at ss, 70 C and high C in 14.6 us against the 12 us budgeted (schematic array), and the drawn array adds about 8 % of fringe capacitance to its load, which the chain's two codes after a reset at 70 C (equal at every corner) cover but no settling bench has timed. The logic's 0.43 uW exceeds its 0.4 uW share of the power plan, within the total. No thermal alert is provided yet.
+The drawn comparator trips 0.6 to 2.1 mV below its schematic at tt, ff, sf and fs (comparator_band bench: -765 uV at tt, -2.1 mV at ff), and its trip moves by about 0.3 mV over the supply range at fs. The trim removes a constant offset and its linear drift, and the supply-step row holds, but the 35 C reading at fs on 1.98 V lies 3 codes from the one on 1.62 V. The DAC's low bits are about 0.2 LSB heavy from the top plate's fringe. The core's bow (0.46 C at tt, 0.83 C at ss), its level (0.092 V at sf and 70 C) and the upper device's gm/ID (16.5 /V at 70 C, ff) miss the plan's targets of 0.3 C, 1.0 C, 0.15 V and 20 /V. The follower settled a 200 mV step at ss, 70 C and high C in 14.6 us against the 12 us budgeted (schematic array), and the drawn array adds about 8 % of fringe capacitance to its load, which the chain's two codes after a reset at 70 C (equal at every corner) cover but no settling bench has timed. The logic's 0.78 uW, with the mean's sum and the alert, is about twice its 0.4 uW share of the power plan, within the 3 uW total. The single-reading error budget at tt (1.84 C) exceeds the typical 1.5 C once noise is counted, and the typical limit with noise holds in averaging mode only (1.13 C). ALERT moves only with readings of one START-high run, and TRIP, HYST and AVERAGE have no synchroniser.
