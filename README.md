@@ -72,7 +72,7 @@ The test command builds everything (2.4 min, of which the logic's flow takes 2 m
 | elbtherm_sensor | sensor_startup | 10 | 0.1 min | 0.1 min |
 | elbtherm_buffer | buffer_loop | 10 | 0.1 min | 0.1 min |
 
-The monitor's configuration took 19.1 min for its rows and 2.5 min for its faults. Its own rows (supply_step, comparator_decision, the model's and alert_rises) start after the locked rows, in the order of signoff/elbtherm.toml, so the supply-step bench, the longest of them, is listed first. DRC, LVS and extraction of each drawn cell take under 30 s. A run on commit a4a29a5, with the same circuits and benches but the figure benches one corner after another and the supply-step row last, gave the same figure for every row in 28 min 30 s while one more simulation ran beside it.
+The monitor's configuration took 19.1 min for its rows and 2.5 min for its faults. Its own rows (supply_step, comparator_decision, the model's and alert_rises) start after the locked rows, in the order of signoff/elbtherm.toml, so the supply-step bench, the longest of them, is listed first. DRC, LVS and extraction of each drawn cell take under 30 s. A run on commit a4a29a5, with the same circuits and benches but the figure benches one corner after another and the supply-step row last, gave the same figure for every row in 28 min 30 s while one more simulation ran beside it. A run on commit af3e93e, which adds documentation, the chain's plot and its make target, gave the same figure for every row in 21 min 37 s.
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
