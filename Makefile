@@ -69,7 +69,7 @@ crossings: deps all
 chain: deps all
 	signoff sim signoff/elbtherm.toml chain --corner tt
 
-# one reading of 16 conversions in averaging mode on the transistors at tt and 35 C, about 20 minutes
+# one reading of 16 conversions in averaging mode on the transistors at tt and 35 C, about 15 minutes
 average-reading: deps all layout
 	@mkdir -p build
 	signoff sim benches/averaging.toml average --corner tt_35c --out build/average > build/average.txt 2>&1; \

@@ -219,3 +219,19 @@ With the alert's pins added to the top level, the chain at tt read 595 at 0 C wh
 ## Logic power with the alert and averaging
 
 The 14-bit sum, its count, the alert's runs and the registered outputs brought the logic from 33 to 58 flops, and the routed logic's share of the power from 0.43 uW to 0.78 uW (power bench at tt), because every flop without a gated clock takes the clock's power in every cycle. The total of 2.66 uW stays within the 3 uW row. Clock gating of the sum and the alert would save most of the increase but needs a kit clock-gate cell in the RTL, which the cosim and the model do not simulate, so it was not tried.
+
+## Averaged reading at 35 C refused by the monitor's configuration
+
+The deck of one averaged reading first set 35 C in its own control block and ran as a bench of signoff/elbtherm.toml at tt. signoff simulated it but refused its figures, because a deck that runs at one temperature must run at its corner's (25 C at tt), and a bench without a row cannot name another. The bench moved to a configuration of its own, benches/averaging.toml, whose one corner is tt at 1.8 V and 35 C, and the deck takes the corner's temperature.
+
+## Chain captures without the alert's pins
+
+Once the chain's post read ALERT, TRIP and HYST from every raw file, the model bench, which reads its chain runs through the same post, stopped after its transistor runs with "no trace v(alert)", because benches/model_chain.sp saved only the code pins. Its save and write lines now carry the same vectors as the chain deck's.
+
+## Transition sweep of the model records below its offset
+
+The records' vbuf sweep for the model's transitions started 8 codes below VREFN and ignored the fitted comparator offset of about -1.3 mV (10.5 codes), so it never crossed into code 1 and the records stopped with "does not cross into code 1". The sweep now starts 8 codes below VREFN plus the fitted offset.
+
+## Failed CI run of the drawn converter not reproduced
+
+The CI run of commit 828facb on the build machines failed (exit 2 after 1723 s), and its printed tail showed only the DAC and sensor configurations, both passing. A clean-clone `.ci/run` of the same commit here, with an empty HOME, passed every configuration. The only row found since that one changed code can fail is model_agreement, which the model's quadratic front end had left at 0.42 C against 0.5 C (see Quadratic front end of the model). With the cubic term the model's codes equal the chain's, so a single code that differs no longer fails that row. Whether this was the failing row there is not known.
