@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by readers who had no part in it, and so were the first built state of the monitor, the revised plan, and the model, logic benches and flow. The tables follow the reviews' own numbering; P1 to P3 are three further findings on the first plan, which the later reviews do not number. Each finding below held for the plan or the build as it then stood. The table gives the failing case, its severity, the change made or planned and the bench or row that covers it now.
+The plan was reviewed against the specification by readers who had no part in it, and so were the first built state of the monitor, the revised plan, and the model, logic benches and flow. The tables follow the reviews' own numbering; P1 to P3 are three further findings on the first plan and P4 one on the datasheet of the drawn monitor, which the reviews do not number. Each finding below held for the plan or the build as it then stood. The table gives the failing case, its severity, the change made or planned and the bench or row that covers it now.
 
 Review of the architecture
 --------------------------
@@ -248,3 +248,8 @@ The monitor with every row met and the sensor and buffer drawn was read as at a 
      - serious
      - The pair's bodies sit in a well of their own fed from VDD through two long PMOS devices with a PMOS capacitor of about 2 pF in the same well, a low-pass near 50 kHz. The driver of the sampling switches runs from a supply filtered the same way.
      - row ``supply_step`` at every corner
+   * - P4
+     - With VSENS through 10 kOhm, a 1 MHz ripple of 20 mV amplitude moved the reading by more than one code at ff and fs.
+     - moderate
+     - The datasheet bounds the ripple for a low-impedance VSENS source.
+     - datasheet

@@ -30,7 +30,7 @@ All four analog blocks are drawn, and every row below simulates their extracted 
 | buffer_stability | 60 deg | 73.4 deg | extracted | loop bench, 0 and 70 C |
 | startup | 2000 us | 1072 us (ss, 0 C) | extracted | startup bench, both supply orders |
 | comparator_decision (own row) | 0.25 LSB | 0.12 LSB at every corner and supply | extracted | comparator bench on 1.62, 1.8 and 1.98 V |
-| supply_step (own row) | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | extracted | supply_step bench at each corner |
+| supply_step (own row) | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | extracted | supply_step bench at each corner, VSENS driven directly |
 | alert_rises (own row) | ALERT rises | rises with the second reading after the reset at 70 C at every corner, and stays low in every other run | extracted | chain bench at each corner, TRIP 800, HYST 4 |
 | power | 3 uW | 2.66 uW at tt, 25 C: analog 1.88 (buffer with IBIAS 1.35, comparator with its reference copy 0.48, DAC 0.028, interface buffers 0.017, sensor 0.003), routed logic 0.78 | extracted, routed logic | power bench at tt |
 | model_agreement | 0.5 C at tt | 0 C (equal codes at 0, 20, 50 and 70 C) | model against extracted | model bench at tt |
@@ -44,7 +44,7 @@ All four analog blocks are drawn, and every row below simulates their extracted 
 | dnl of the drawn DAC (own row) | 0.5 LSB, every seed | 0.39 LSB; cell 22137 um2 | extracted | dac_bits bench, 40 seeds at tt, signoff/elbtherm_dac.toml |
 | band of the drawn comparator (own row) | 0.25 LSB | 0.12 LSB at every corner and supply; cell 21204 um2 | extracted | comparator_band bench, signoff/elbtherm_comparator.toml |
 
-The supply_step row converts at the corner's own temperature and supply, then with VDD stepped by 0.1 V inwards inside B7 and back inside B3 (1.62 to 1.72 V, 1.98 to 1.88 V, 1.8 V both ways), then twice with a 1 MHz sine of 20 mV on VDD, and takes the largest difference from the steady code. The stepped conversions moved by at most one code and the rippled ones by 0 or -1.
+The supply_step row converts at the corner's own temperature and supply, then with VDD stepped by 0.1 V inwards inside B7 and back inside B3 (1.62 to 1.72 V, 1.98 to 1.88 V, 1.8 V both ways), then twice with a 1 MHz sine of 20 mV amplitude on VDD, with VSENS driven directly, and takes the largest difference from the steady code. The stepped conversions moved by at most one code and the rippled ones by 0 or -1.
 
 Seven planted faults are caught in the same run: the comparator's latch reset on the wrong clock phase in schematic and layout alike (comparator_band, 8192 LSB), the sensor's lower device with half its fingers in schematic and layout alike (window_top, 3.4 % at fs), three faults of the SAR logic, a bit kept on the wrong comparator sense, one sampling cycle in place of two and the alert released at TRIP - HYST in place of TRIP + HYST (logic_bench, 2222, 9408 and 191 failures), one input unit of the buffer's pair left off its line in the layout (LVS of the buffer), and one unit of bit 8 wired to bit 7's line in the array script (LVS of the DAC).
 

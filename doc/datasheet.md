@@ -22,7 +22,7 @@ The sensor is a diode-connected pfet_01v8 (16 fingers of 4/16 um, body on VSENS)
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | buffer, comparator, switch drivers and logic |
-| VSENS | supply | 0.9 V at every corner | reference tap that powers the sensor core alone |
+| VSENS | supply | 0.9 V at every corner, from a low-impedance source | reference tap that powers the sensor core alone |
 | VREFP | input | 0.2001 V, source impedance at most 10 kOhm | top of the conversion window |
 | VREFN | input | 0.0751 V, source impedance at most 10 kOhm | bottom of the conversion window and top-plate reference |
 | IBIAS | input | 100 nA drawn out of the pin | bias of the buffer, from a PMOS diode at about VDD - 0.6 V |
@@ -128,7 +128,7 @@ The plot and the table are made by `make chain-plot` (tools/plot_chain.py) from 
 | buffer phase margin, DAC on and off | 60 deg | 73.4 deg (fs, 70 C) | loop bench at 0 and 70 C, extracted |
 | start-up to 0.1 mV | 2000 us | 1072 us (ss, 0 C) | startup bench, both supply orders, extracted |
 | comparator decisions | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator bench, extracted |
-| supply step and ripple during a conversion | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | supply-step bench, extracted |
+| supply step and ripple during a conversion | 1 code | 1 code (tt, ss, sf, fs), 0 (ff) | supply-step bench, extracted, VSENS driven directly |
 | ALERT on the second hot reading after a reset | rises | rises at every corner, and stays low in every run of one reading | chain bench, extracted, TRIP 800 and HYST 4 |
 | DAC linearity at codes 128, 256, 512, 768 | 0.5 LSB, every seed | 0.39 LSB | dac_bits bench, 40 samples at tt, extracted DAC |
 | comparator band, comparator alone | 0.25 LSB | 0.12 LSB at every corner on 1.62, 1.8 and 1.98 V | comparator_band bench, extracted comparator |
@@ -157,9 +157,9 @@ The core's midpoint follows VSENS with a gain of about 0.42, so the reading move
 
 A drift of the whole ladder moves VSENS, VREFN and the window together, so its sensitivity is lower than that of VSENS alone. The two-point trim removes a fixed error of the ladder and the part of its drift with temperature that is linear from 0 to 70 C. Any change of the ladder after the trim (load, ageing, a drift that is not linear in temperature) reaches the reading at the rates above, so VSENS must be held to about 0.2 mV for the reading to stay within 0.3 C of its trim.
 
-VDD does not reach the reading. The reference copy is held from the end of sampling through B0 and floats with the top plate, the input pair's well and the driver of the sampling switches run from VDD through low-pass filters, and a step or a ripple of VDD during a conversion moves it by at most one code. The supply-step bench converts at the corner's own temperature and supply, then with VDD stepped by 0.1 V inwards a quarter cycle into B7 and back a quarter cycle into B3 (100 ns edges), then twice with a 1 MHz sine of 20 mV on VDD.
+The reference copy is held from the end of sampling through B0 and floats with the top plate, and the input pair's well and the driver of the sampling switches run from VDD through low-pass filters. With VSENS driven from a low-impedance source, as in the supply-step bench, a step or a ripple of VDD during a conversion moves the reading by at most one code. Through a 10 kOhm VSENS tap, a 1 MHz ripple of 20 mV amplitude moved the reading by more than one code at ff and fs at 70 C (a transient of the whole monitor with every analog block extracted, run outside the project's benches). The supply-step bench converts at the corner's own temperature and supply, then with VDD stepped by 0.1 V inwards a quarter cycle into B7 and back a quarter cycle into B3 (100 ns edges), then twice with a 1 MHz sine of 20 mV amplitude on VDD.
 
-| Corner | Steady code | Step in and back | 20 mV ripple at 1 MHz |
+| Corner | Steady code | Step in and back | Ripple of 20 mV amplitude at 1 MHz |
 |---|---|---|---|
 | tt | 537 | 0 (1.8 to 1.9 V), 0 (1.8 to 1.7 V) | -1, -1 |
 | ss | 631 | -1 (1.62 to 1.72 V) | 0, -1 |
