@@ -76,7 +76,7 @@ The monitor's configuration took 19.1 min for its rows and 2.5 min for its fault
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
-Every row is met. signoff/pending, which CI prints, lists the parts not built yet, none of which any check runs: the analog core drawn as one cell and the whole monitor as one macro (their locked limits files, signoff/elbtherm_analog.limits.toml and signoff/elbtherm_macro.limits.toml, hold corners only and no configuration includes them yet), the reading's rejection of a VDD ripple from 50 kHz to 5 MHz, and logic outputs driven from the first step of each transient, without which two runs of one commit can give different codes.
+Every row is met. signoff/pending, which CI prints, lists the parts not built yet and one figure not met, none of which any check runs: the analog core drawn as one cell and the whole monitor as one macro (their locked limits files, signoff/elbtherm_analog.limits.toml and signoff/elbtherm_macro.limits.toml, hold corners only and no configuration includes them yet), the reading's rejection of a VDD ripple from 50 kHz to 5 MHz, and logic outputs driven from the first step of each transient, without which two runs of one commit can give different codes. The figure is CI's processor time, 204 min of user and system time (`/usr/bin/time -v` around `.ci/run` on a clean clone of commit d521259, 32.6 min on 8 cores) against the plan's 180 min.
 
 ## Sign-off
 
