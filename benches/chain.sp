@@ -58,10 +58,7 @@ cload_alert alert 0 10f
 set num_threads=1
 save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d) v(alert) v(trip9) v(trip8) v(trip7) v(trip6) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(hyst3) v(hyst2) v(hyst1) v(hyst0)
 * Each run ends half a cycle into the bit cycles of the next conversion, where the array's
-* sample switches are open. The Verilator shim keeps the last reported outputs from one
-* transient to the next and reports only changes, while ngspice starts each transient with
-* the d_cosim outputs at 0; a run that ended tracking would leave the sample switches open
-* through the next run's reset. The post checks that the array tracked before each first
+* sample switches are open. The post checks that the array tracked before each first
 * conversion.
 let corner_vdd = vdd_level
 let tracking_stop = 17.5 * clock_period

@@ -71,7 +71,7 @@ cload_alert alert 0 10f
 set num_threads=1
 save v(vdd) v(done) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.sample_d)
 * Each run stops half a cycle into B9 of the next conversion, with the array's sample
-* switches open, for the reason given in the chain deck.
+* switches open, as the chain's runs do.
 let steps_stop = 41.5 * clock_period
 if both_ways > 0.5
   let steps_stop = 65.5 * clock_period

@@ -76,7 +76,7 @@ The monitor's configuration took 19.1 min for its rows and 2.5 min for its fault
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
-Every row is met. signoff/pending, which CI prints, lists the parts not built yet and one figure not met, none of which any check runs: the analog core drawn as one cell and the whole monitor as one macro (their locked limits files, signoff/elbtherm_analog.limits.toml and signoff/elbtherm_macro.limits.toml, hold corners only and no configuration includes them yet), the reading's rejection of a VDD ripple from 50 kHz to 5 MHz, and logic outputs driven from the first step of each transient, without which two runs of one commit can give different codes. The figure is CI's processor time, 204 min of user and system time (`/usr/bin/time -v` around `.ci/run` on a clean clone of commit d521259, 32.6 min on 8 cores) against the plan's 180 min.
+Every row is met. signoff/pending, which CI prints, lists the parts not built yet and one figure not met, none of which any check runs: the analog core drawn as one cell, the whole monitor as one macro (their locked limits files, signoff/elbtherm_analog.limits.toml and signoff/elbtherm_macro.limits.toml, hold corners only and no configuration includes them yet), and the reading's rejection of a VDD ripple from 50 kHz to 5 MHz. The figure is CI's processor time, 204 min of user and system time (`/usr/bin/time -v` around `.ci/run` on a clean clone of commit d521259, 32.6 min on 8 cores) against the plan's 180 min.
 
 ## Sign-off
 
@@ -115,7 +115,7 @@ The pins, the conversion sequence, the start-up and reset rules and the trim pro
 | Model | model/elbtherm.sv | real-number model of the core, buffer, window and converter around the same SAR logic, with a per-conversion noise term whose amplitude is zero unless given, and its drivers model/elbtherm_model_tb.sv and model/elbtherm_records_tb.sv |
 | Top level | design/elbtherm.spice | joins the blocks, kit buffers at the logic interface and estimated wire loads of the routes between blocks; its body, elbtherm_core, has one supply pin for each block so that the power bench can split the power. Every deck that converts ties TRIP, HYST and AVERAGE through kit tie cells (benches/alert_ties.spice) |
 
-The Makefile netlists each schematic with xschem into build/netlist/, draws the four analog cells with Magic into build/layout/ (`make layout`) and builds the logic model with ngspice's vlnggen into build/cosim/. Each drawn cell is one Magic script that places the kit's device cells and standard cells by loops, with a dummy finger at both ends of every matched row and a ring of dummy units around each capacitor array. The array and the comparator's reference copy place the same MIM unit cell (layout/elbtherm_cap_unit.tcl). Each drawn cell and the whole monitor have a configuration in signoff/: the drawn cells pass DRC in KLayout and Magic, LVS and their own row there, and the models configuration simulates their extracted netlists in every bench.
+The Makefile netlists each schematic with xschem into build/netlist/, draws the four analog cells with Magic into build/layout/ (`make layout`) and builds the logic model with Verilator and the project's d_cosim shim (rtl/cosim_shim.cpp) into build/cosim/. Each drawn cell is one Magic script that places the kit's device cells and standard cells by loops, with a dummy finger at both ends of every matched row and a ring of dummy units around each capacitor array. The array and the comparator's reference copy place the same MIM unit cell (layout/elbtherm_cap_unit.tcl). Each drawn cell and the whole monitor have a configuration in signoff/: the drawn cells pass DRC in KLayout and Magic, LVS and their own row there, and the models configuration simulates their extracted netlists in every bench.
 
 ![sensor layout](doc/sensor_layout.png)
 
@@ -129,7 +129,7 @@ Window taps and the clock period are in design/params.spice, which every bench i
 
 ## Measurement
 
-The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. In every run ALERT must follow its rule on the codes captured, with TRIP and HYST read from the run's own pins. TRIP is tied at 800, above every corner's 70 C code, so ALERT must rise with the second reading after the reset at 70 C (row alert_rises) and stay low in every other run. The averaging deck's post (`python3 -m elbtherm.average`) reads the 16 conversions of one mean from the DAC's lines and the comparator's decision in B0 and checks CODE and CODE_FINE against their sum. The supply-step bench's post (`python3 -m elbtherm.supply_step`) reads the steady, stepped and rippled conversions in their order and fails on any other sequence. The comparator and band benches' post (`python3 -m elbtherm.runtime`) prints their wall time per simulated microsecond. The dac_bits deck reads each bit's capacitance at the top plate by `.ac` and computes the DNL at the major transitions itself. The command benches are elbtherm.model (block runs, the fit, the model in Icarus and the chain at 0, 20, 50 and 70 C), elbtherm.logic (the self-checking testbench benches/sar_logic_tb.sv, which covers conversions, the averaging mode and the alert against a reference sequence of its own, and the reset test benches/sar_reset_tb.sv in Icarus) and elbtherm.flow (slack at both Liberty views and the router's violations on the routed database), and the power deck's post is elbtherm.power (OpenSTA on the routed netlist). elbtherm.budget prints the error budget. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail.
+The Python package elbtherm reads ngspice raw files through spicelib, captures codes at each DONE pulse, and computes the endpoint trim and its error. The chain bench calls it as its post (`python3 -m elbtherm.chain`): each run must show the array tracking before its first conversion, the log must show no failed operating point, the run at 70 C gives the first of its two codes after the reset and fails when they differ by more than one, and every other run gives its one conversion from tracking. In every run ALERT must follow its rule on the codes captured, with TRIP and HYST read from the run's own pins. TRIP is tied at 800, above every corner's 70 C code, so ALERT must rise with the second reading after the reset at 70 C (row alert_rises) and stay low in every other run. The averaging deck's post (`python3 -m elbtherm.average`) reads the 16 conversions of one mean from the DAC's lines and the comparator's decision in B0 and checks CODE and CODE_FINE against their sum. The supply-step bench's post (`python3 -m elbtherm.supply_step`) reads the steady, stepped and rippled conversions in their order and fails on any other sequence. The comparator and band benches' post (`python3 -m elbtherm.runtime`) prints their wall time per simulated microsecond. The dac_bits deck reads each bit's capacitance at the top plate by `.ac` and computes the DNL at the major transitions itself. The command benches are elbtherm.model (block runs, the fit, the model in Icarus and the chain at 0, 20, 50 and 70 C), elbtherm.logic (the self-checking testbench benches/sar_logic_tb.sv, which covers conversions, the averaging mode and the alert against a reference sequence of its own, and the reset test benches/sar_reset_tb.sv in Icarus) and elbtherm.flow (slack at both Liberty views and the router's violations on the routed database), and the power deck's post is elbtherm.power (OpenSTA on the routed netlist). elbtherm.budget prints the error budget. Every bench that converts includes benches/transient.spice, whose tolerances and step are explained in the design notes. Its tests in tests/ use synthetic converter records with known codes, both endpoint orders and unequal errors in both orders, and a missing, a garbled and a cut raw file, which must fail. The harness test tests/cases/sar_cosim_rerun.sp runs the logic through d_cosim over three transients in one ngspice process, the first ending with sample and sample_top high and the second with the outputs opposite to their reset values, and checks every output of each run during its reset.
 
 ## Documents
 
