@@ -72,11 +72,11 @@ The test command builds everything (2.4 min, of which the logic's flow takes 2 m
 | elbtherm_sensor | sensor_startup | 10 | 0.1 min | 0.1 min |
 | elbtherm_buffer | buffer_loop | 10 | 0.1 min | 0.1 min |
 
-The monitor's configuration took 19.1 min for its rows and 2.5 min for its faults. Its own rows (supply_step, comparator_decision, the model's and alert_rises) start after the locked rows, in the order of signoff/elbtherm.toml, so the supply-step bench, the longest of them, is listed first. DRC, LVS and extraction of each drawn cell take under 30 s. A run on commit a4a29a5, with the same circuits and benches but the figure benches one corner after another and the supply-step row last, gave the same figure for every row in 28 min 30 s while one more simulation ran beside it. A run on commit af3e93e, which adds documentation, the chain's plot and its make target, gave the same figure for every row in 21 min 37 s. A run on commit d521259, which adds documentation and the lock's new limits files, gave the same figure for every row in 32.6 min, and a run on commit d6e8f3f, which changes only the README and the pending list, failed because its supply-step bench read 3 codes at tt where that run read 1, through the co-simulation harness (design notes). A run on commit 529c807, which links the logic with the project's own d_cosim shim, gave the figures of the d521259 run for every row but the power, 2.65781 uW against 2.65851 uW, in 27.0 min.
+The monitor's configuration took 19.1 min for its rows and 2.5 min for its faults. Its own rows (supply_step, comparator_decision, the model's and alert_rises) start after the locked rows, in the order of signoff/elbtherm.toml, so the supply-step bench, the longest of them, is listed first. DRC, LVS and extraction of each drawn cell take under 30 s. A run on commit a4a29a5, with the same circuits and benches but the figure benches one corner after another and the supply-step row last, gave the same figure for every row in 28 min 30 s while one more simulation ran beside it. A run on commit af3e93e, which adds documentation, the chain's plot and its make target, gave the same figure for every row in 21 min 37 s. A run on commit d521259, which adds documentation and the lock's new limits files, gave the same figure for every row in 32.6 min, and a run on commit d6e8f3f, which changes only the README and the pending list, failed because its supply-step bench read 3 codes at tt where that run read 1, through the co-simulation harness (design notes). A run on commit 529c807, which links the logic with the project's own d_cosim shim, gave the figures of the d521259 run for every row but the power, 2.65781 uW against 2.65851 uW, in 27.0 min, and a run on commit 1014303 (README and pending list only) gave exactly the figures of the 529c807 run in 32.4 min. Two of these runs exceeded the 30 minutes that CI aims at, and the bench times in the table above are still those of the run on 283328b.
 
 ![vctat of the sensor](doc/sensor_vctat.png)
 
-Every row is met. signoff/pending, which CI prints, lists the parts not built yet and one figure not met, none of which any check runs: the analog core drawn as one cell, the whole monitor as one macro (their locked limits files, signoff/elbtherm_analog.limits.toml and signoff/elbtherm_macro.limits.toml, hold corners only and no configuration includes them yet), and the reading's rejection of a VDD ripple from 50 kHz to 5 MHz. The figure is CI's processor time, the user and system time of `.ci/run` on a clean clone (`/usr/bin/time -v`, 8 cores), against the plan's 180 min: 204 min on commit d521259 (32.6 min of wall time), 187 min on d6e8f3f (29.4 min) and 165 min on 529c807 (27.0 min), with the same benches.
+Every row is met. signoff/pending, which CI prints, lists the parts not built yet and one figure not met, none of which any check runs: the analog core drawn as one cell, the whole monitor as one macro (their locked limits files, signoff/elbtherm_analog.limits.toml and signoff/elbtherm_macro.limits.toml, hold corners only and no configuration includes them yet), and the reading's rejection of a VDD ripple from 50 kHz to 5 MHz. The figure is CI's processor time, the user and system time of `.ci/run` on a clean clone (`/usr/bin/time -v`, 8 cores), against the plan's 180 min: 204 min on commit d521259 (32.6 min of wall time), 187 min on d6e8f3f (29.4 min), 165 min on 529c807 (27.0 min) and 204 min on 1014303 (32.4 min), with the same benches.
 
 ## Sign-off
 

@@ -238,4 +238,4 @@ The CI run of commit 828facb on the build machines failed (exit 2 after 1723 s),
 
 ## Codes that changed from one run of a commit to the next
 
-Two clean-clone runs of `.ci/run` here gave different codes for the same files. The supply-step bench at tt read 536 in the first rippled conversion of one run and 540 in the other, so the supply_step row read 3 codes against 1 and CI failed. Earlier, the chain at ff had read 512 at 35 C and 1.98 V in one run against 472 in others. Both were the first conversion of a transient that followed another one in the same ngspice process. Three causes lay in the co-simulation harness that vlnggen built. Its shim kept the outputs that it last reported in a static table, which outlived the transient, and reported only changes. Its setup function freed the Verilator context on return while the model kept a pointer to it. The d_cosim model drives an output only where the reported value differs from its own output store, and in ngspice's source that store is enlarged by realloc without being cleared, so a transient after the first starts from whatever the reused memory holds. Which of them moved the two codes was not isolated. The logic library is now linked with a shim of the project's own (rtl/cosim_shim.cpp). It keeps its state and the Verilator context in each instance, and it reports every output on the first two steps of each transient, first as resistive and then as strong. The second report differs from the store everywhere, so every output is driven from the start, and the bridges read the state alone. The harness test tests/cases/sar_cosim_rerun.sp runs three transients in one process. The first ends with sample and sample_top high, the second with every output but DONE and CODE_FINE opposite to its reset value, and each run is checked during its reset. With the vlnggen library the second run started with sample and sample_top low, and with the project's shim every run passes.
+Two clean-clone runs of `.ci/run` here gave different codes for the same files. The supply-step bench at tt read 536 in the first rippled conversion of one run and 540 in the other, so the supply_step row read 3 codes against 1 and CI failed. Earlier, the chain at ff had read 512 at 35 C and 1.98 V in one run against 472 in others. Both were the first conversion of a transient that followed another one in the same ngspice process. Three causes lay in the co-simulation harness that vlnggen built. Its shim kept the outputs that it last reported in a static table, which outlived the transient, and reported only changes. Its setup function freed the Verilator context on return while the model kept a pointer to it. The d_cosim model drives an output only where the reported value differs from its own output store, and in the public ngspice source of that model (read, not the installed build) the store is enlarged by realloc without being cleared, so a transient after the first starts from whatever the reused memory holds. Which of them moved the two codes was not isolated. The logic library is now linked with a shim of the project's own (rtl/cosim_shim.cpp). It keeps its state and the Verilator context in each instance, and it reports every output on the first two steps of each transient, first as resistive and then as strong. The second report differs from the store everywhere, so every output is driven from the start, and the bridges read the state alone. The harness test tests/cases/sar_cosim_rerun.sp runs three transients in one process. The first ends with sample and sample_top high, the second with every output but DONE and CODE_FINE opposite to its reset value, and each run is checked during its reset. With the vlnggen library the second run started with sample and sample_top low, and with the project's shim every run passes.
